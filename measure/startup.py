@@ -1,0 +1,81 @@
+"""Start-up time of the buffer and its reference."""
+
+import sys
+
+import numpy as np
+
+from .data import MeasureError, read_wrdata, report
+
+BAND = 5e-3
+REFERENCE_TOLERANCE = 0.02
+STARTUP_SHARE = 0.01
+
+
+def start_time(time, supply, output, source, reference, startup, running_reference, running_current, released=None):
+    """Seconds from the start event to the last moment the circuit was not running.
+
+    Running means: |out - in| within 5 mV, the reference resistor's voltage within 2%
+    of its running value (taken from a separate operating point, never from this run),
+    and the start-up branch carrying under 1% of the reference current. The start event
+    is the release of a forced state (released, seconds) or else the supply reaching 90%
+    of its final value. Returns (seconds, running at the end). A run that ends without
+    running gives the whole time after the start event, and False.
+    """
+    time, supply, output, source, reference, startup = (np.asarray(vector, float) for vector in (time, supply, output, source, reference, startup))
+    if running_reference <= 0 or running_current <= 0:
+        raise MeasureError("the running reference voltage and current must be positive")
+    if released is None:
+        above = np.nonzero(supply >= 0.9 * supply[-1])[0]
+        event = time[above[0]]
+    else:
+        event = released
+
+    # find the last moment anything was off
+    running = (np.abs(output - source) <= BAND) & (np.abs(reference - running_reference) <= REFERENCE_TOLERANCE * running_reference) & (np.abs(startup) <= STARTUP_SHARE * running_current)
+    if not running[-1]:
+        return time[-1] - event, False
+    off = np.nonzero(~running)[0]
+    if off.size == 0:
+        return 0.0, True
+    last = off[-1]
+    return max(0.0, time[last + 1] - event), True
+
+
+def read_running(path):
+    """The running reference voltage and current, 'name = value' lines written by the deck."""
+    values = {}
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for line in filter(str.strip, lines):
+        name, _, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: cannot read the line {line!r}") from None
+    if set(values) != {"vref", "iref"}:
+        raise MeasureError(f"{path}: expected vref and iref, found {sorted(values)}")
+    return values["vref"], values["iref"]
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise MeasureError("usage: python3 -m measure.startup RUNNING_FILE CASE_FILE[:RELEASE_S] ... (wrdata of vdd, out, in, vref, istartup)")
+    running_reference, running_current = read_running(argv[0])
+    report("vref_running_mv", running_reference * 1e3)
+    for case in argv[1:]:
+        path, _, release = case.partition(":")
+        time, (supply, output, source, reference, startup) = read_wrdata(path, 5)
+        seconds, ended_running = start_time(time, supply, output, source, reference, startup, running_reference, running_current, float(release) if release else None)
+        print(f"{path}: {'started' if ended_running else 'not running at the end'} after {seconds * 1e6:.3f} us; start-up branch at the end {startup[-1] * 1e9:.3f} nA")
+        report("t_start_us", seconds * 1e6)
+        report("startup_branch_na", startup[-1] * 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure.startup: error: {error}", file=sys.stderr)
+        sys.exit(1)

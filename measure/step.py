@@ -1,0 +1,54 @@
+"""Overshoot of a follower's small steps."""
+
+import sys
+
+import numpy as np
+
+from .data import MeasureError, read_wrdata, report
+from .edges import find_edges, settled_until, uniform
+
+
+def overshoot_pct(time, stimulus, output, least=5e-3, most=20e-3, within=5e-9):
+    """Overshoot of each small input step, in % of the output's settled step.
+
+    A step is an input change of least..most volts within `within` seconds. Its window
+    runs to the next movement of the input; the settled value is the output's mean over
+    the window's last fifth, the starting value its mean over the 50 ns before the step.
+    Returns [(time of step, step volts, overshoot %)].
+    """
+    time, stimulus, output = (np.asarray(vector, float) for vector in (time, stimulus, output))
+    dt = uniform(time)
+    results = []
+    for start, end in find_edges(time, stimulus, least, most, within):
+        stop = settled_until(stimulus, end, stimulus.size, least / 4)
+        if stop - end < 10:
+            raise MeasureError(f"the step at {time[start] * 1e6:.3f} us has no window to settle in")
+        before = output[max(0, start - int(50e-9 / dt)):start + 1].mean()
+        settled = output[stop - (stop - end) // 5:stop].mean()
+        step = settled - before
+        direction = np.sign(stimulus[end] - stimulus[start])
+        if step * direction <= 0:
+            raise MeasureError(f"the output moved against the input step at {time[start] * 1e6:.3f} us")
+        peak = np.max(direction * (output[end:stop] - settled))
+        results.append((time[start], stimulus[end] - stimulus[start], max(0.0, peak) / abs(step) * 100))
+    if not results:
+        raise MeasureError("the input holds no step")
+    return results
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise MeasureError("usage: python3 -m measure.step FILE (linearized wrdata of in, out)")
+    time, (stimulus, output) = read_wrdata(argv[0], 2)
+    for when, size, overshoot in overshoot_pct(time, stimulus, output):
+        level = stimulus[np.searchsorted(time, when)]
+        print(f"step of {size * 1e3:+.1f} mV from {level:.3f} V at {when * 1e6:.2f} us: overshoot {overshoot:.2f} %")
+        report("overshoot_pct", overshoot)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure.step: error: {error}", file=sys.stderr)
+        sys.exit(1)
