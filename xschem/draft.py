@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Label-style schematic drafts
 
-Types out inpairs, summing and classab as xschem schematics and symbols.
-Sizes and their reasons are edited here, then the files are rewritten:
-
-    python3 xschem/draft.py OUTDIR [CELL ...]
+usage: python3 xschem/draft.py OUTDIR [CELL ...]
 """
+import itertools
 import sys
 from pathlib import Path
 
@@ -20,7 +18,7 @@ HEADING = 80
 LOAD_PITCH = 130
 LOADS_PER_ROW = 7
 
-# kit symbol, fixed attributes, pins as (dx, dy, label flip) in net order
+# kit symbols and pin offsets
 KINDS = {
     "nmos": ("sg13_lv_nmos", "m=1 model=sg13_lv_nmos",
              ((20, -30, 1), (-20, 0, 0), (20, 30, 1), (20, 0, 1))),
@@ -31,9 +29,10 @@ KINDS = {
     "cpara": ("cap_cpara", "model=cparasitic", ((0, -30, 0), (0, 30, 0))),
 }
 
-# cell data: devices are (name, kind, nets, size, reason), nets as "d g s b"
-# for transistors and "top bottom" for two-pin parts; sections are
-# (column, heading, rows), a row holding one device or twins side by side
+# sections as column, heading, rows
+# rows hold one device or twins
+# devices as name, kind, nets, size, reason
+# nets as d g s b, or top bottom
 CELLS = {
     "inpairs": {
         "title": "inpairs: complementary input pairs",
@@ -209,15 +208,14 @@ def part(lines, labels, kind, name, x, y, nets, size, reason):
                  f"{{name={name} {size} {fixed} spiceprefix=X}}")
     # one label per pin
     for net, (dx, dy, flip) in zip(nets.split(), pins):
-        labels.append(0)
         lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
-                     f"{{name=l{len(labels)} lab={net}}}")
+                     f"{{name=l{next(labels)} lab={net}}}")
     if reason:
         text(lines, x + 110, y - 25, reason, 0.2)
 
 
 def schematic(cell):
-    lines, labels = [HEADER.replace("{kind}", "K {}")], []
+    lines, labels = [HEADER.replace("{kind}", "K {}")], itertools.count(1)
     # title and draft note
     text(lines, -300, -160, cell["title"], 0.6)
     text(lines, -300, -100, NOTE, 0.3)
@@ -248,8 +246,8 @@ def schematic(cell):
         if reason:
             text(lines, x - 30, y + 45, reason, 0.15)
     if cell["load_notes"]:
-        rows = (len(cell["loads"]) - 1) // LOADS_PER_ROW + 1
-        text(lines, 0, top + 150 * rows + 30, cell["load_notes"], 0.2)
+        load_rows = (len(cell["loads"]) - 1) // LOADS_PER_ROW + 1
+        text(lines, 0, top + 150 * load_rows + 30, cell["load_notes"], 0.2)
     return "\n".join(lines) + "\n"
 
 

@@ -4,108 +4,109 @@ K {}
 V {}
 S {}
 E {}
-T {inpairs: complementary input pairs} -40 -520 0 0 0.6 0.6 {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=inp}
-C {iopin.sym} -200 -375 0 0 {name=p2 lab=inn}
-C {iopin.sym} -200 -350 0 0 {name=p3 lab=vbn}
-C {iopin.sym} -200 -325 0 0 {name=p4 lab=vbp}
-C {iopin.sym} -200 -300 0 0 {name=p5 lab=nd1}
-C {iopin.sym} -200 -275 0 0 {name=p6 lab=nd2}
-C {iopin.sym} -200 -250 0 0 {name=p7 lab=pd1}
-C {iopin.sym} -200 -225 0 0 {name=p8 lab=pd2}
-C {iopin.sym} -200 -200 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -200 -175 0 0 {name=p10 lab=vss}
-T {NMOS pair} 0 -300 0 0 0.4 0.4 {}
-T {PMOS pair} 1100 -300 0 0 0.4 0.4 {}
-T {wire loads} 0 220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=mn1 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=nd1}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {inpairs: complementary input pairs} -300 -160 0 0 0.6 0.6 {}
+T {typed out by xschem/draft.py, sizes are edited there} -300 -100 0 0 0.3 0.3 {}
+C {iopin.sym} -300 30 0 0 {name=p1 lab=inp}
+C {iopin.sym} -300 60 0 0 {name=p2 lab=inn}
+C {iopin.sym} -300 90 0 0 {name=p3 lab=vbn}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -300 150 0 0 {name=p5 lab=nd1}
+C {iopin.sym} -300 180 0 0 {name=p6 lab=nd2}
+C {iopin.sym} -300 210 0 0 {name=p7 lab=pd1}
+C {iopin.sym} -300 240 0 0 {name=p8 lab=pd2}
+C {iopin.sym} -300 270 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -300 300 0 0 {name=p10 lab=vss}
+T {NMOS pair} 0 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=mn1 w=24u l=2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 50 0 1 {name=l1 lab=nd1}
+C {lab_pin.sym} -20 80 0 0 {name=l2 lab=inn}
+C {lab_pin.sym} 20 110 0 1 {name=l3 lab=tn}
+C {lab_pin.sym} 20 80 0 1 {name=l4 lab=vss}
 T {4.5 uA at mid, gm/Id 24, weak inv
 L 2u: under 2.3u for the transit pole (R10)
 WL 48 um2 for 0.56 mV sigma Vt
-6 fingers of 4u} 90 -225 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=mn2 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l5 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} -20 -60 0 0 {name=l6 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 20 -60 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {twin of mn1, common-centroid with it} 90 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=mtn l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 50 0 1 {name=l9 sig_type=std_logic lab=tn}
-C {lab_pin.sym} -20 80 0 0 {name=l10 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 110 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 80 0 1 {name=l12 sig_type=std_logic lab=vss}
+6 fingers of 4u} 110 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=mn2 w=24u l=2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l5 lab=nd2}
+C {lab_pin.sym} -20 220 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 20 250 0 1 {name=l7 lab=tn}
+C {lab_pin.sym} 20 220 0 1 {name=l8 lab=vss}
+T {twin of mn1, common-centroid with it} 110 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=mtn w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l9 lab=tn}
+C {lab_pin.sym} -20 360 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 20 390 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 360 0 1 {name=l12 lab=vss}
 T {8 bias units (2u/2u, 1.1 uA) = 8.7 uA nom, 9 uA at mid
 gm/Id 17
-finger and L of the unit so the ratio holds} 90 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=mtp l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 -200 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1120 -170 0 1 {name=l15 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1120 -200 0 1 {name=l16 sig_type=std_logic lab=vdd}
+finger and L of the unit so the ratio holds} 110 335 0 0 0.2 0.2 {}
+T {PMOS pair} 1100 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 80 0 0 {name=mtp w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 110 0 1 {name=l13 lab=tp}
+C {lab_pin.sym} 1080 80 0 0 {name=l14 lab=vbp}
+C {lab_pin.sym} 1120 50 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1120 80 0 1 {name=l16 lab=vdd}
 T {8 bias units (4u/2u, 1.35 uA) = 10.8 uA nom, 10.5 uA at mid
 gm/Id 13
-finger and L of the unit} 1190 -225 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -60 0 0 {name=mp1 l=1.4u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -90 0 1 {name=l17 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1080 -60 0 0 {name=l18 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1120 -30 0 1 {name=l19 sig_type=std_logic lab=pd1}
-C {lab_pin.sym} 1120 -60 0 1 {name=l20 sig_type=std_logic lab=tp}
+finger and L of the unit} 1210 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 220 0 0 {name=mp1 w=28u l=1.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 250 0 1 {name=l17 lab=pd1}
+C {lab_pin.sym} 1080 220 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 1120 190 0 1 {name=l19 lab=tp}
+C {lab_pin.sym} 1120 220 0 1 {name=l20 lab=tp}
 T {5.2 uA, gm/Id 18.5, moderate inv
 L 1.4u: limit for the transit pole (R10)
 WL 39 um2 for 0.35 mV sigma Vt
 body on tp
-4 fingers of 7u} 1190 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 80 0 0 {name=mp2 l=1.4u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 50 0 1 {name=l21 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1080 80 0 0 {name=l22 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1120 110 0 1 {name=l23 sig_type=std_logic lab=pd2}
-C {lab_pin.sym} 1120 80 0 1 {name=l24 sig_type=std_logic lab=tp}
-T {twin of mp1, common-centroid with it} 1190 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 40 340 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 40 310 0 0 {name=l25 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 40 370 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {input route} 10 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 150 340 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 150 310 0 0 {name=l27 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 150 370 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {input route} 120 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 260 340 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 310 0 0 {name=l29 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 260 370 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {NMOS common source} 230 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 370 340 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 370 310 0 0 {name=l31 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 370 370 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {PMOS source and well} 340 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 480 340 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 480 310 0 0 {name=l33 sig_type=std_logic lab=nd1}
-C {lab_pin.sym} 480 370 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {fold route} 450 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 590 340 0 0 {name=C6 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 590 310 0 0 {name=l35 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 590 370 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {fold route} 560 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 700 340 0 0 {name=C7 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 700 310 0 0 {name=l37 sig_type=std_logic lab=pd1}
-C {lab_pin.sym} 700 370 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {fold route} 670 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 40 490 0 0 {name=C8 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 40 460 0 0 {name=l39 sig_type=std_logic lab=pd2}
-C {lab_pin.sym} 40 520 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {fold route} 10 535 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 150 490 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 150 460 0 0 {name=l41 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 150 520 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {bias route} 120 535 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 260 490 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 460 0 0 {name=l43 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 260 520 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {bias route} 230 535 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 370 490 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 370 460 0 0 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 370 520 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {supply} 340 535 0 0 0.15 0.15 {}
+4 fingers of 7u} 1210 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 360 0 0 {name=mp2 w=28u l=1.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 390 0 1 {name=l21 lab=pd2}
+C {lab_pin.sym} 1080 360 0 0 {name=l22 lab=inp}
+C {lab_pin.sym} 1120 330 0 1 {name=l23 lab=tp}
+C {lab_pin.sym} 1120 360 0 1 {name=l24 lab=tp}
+T {twin of mp1, common-centroid with it} 1210 335 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 500 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 20 600 0 0 {name=C1 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l25 lab=inp}
+C {lab_pin.sym} 20 630 0 0 {name=l26 lab=vss}
+T {input route} -10 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 150 600 0 0 {name=C2 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 150 570 0 0 {name=l27 lab=inn}
+C {lab_pin.sym} 150 630 0 0 {name=l28 lab=vss}
+T {input route} 120 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 280 600 0 0 {name=C3 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 280 570 0 0 {name=l29 lab=tn}
+C {lab_pin.sym} 280 630 0 0 {name=l30 lab=vss}
+T {NMOS common source} 250 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 410 600 0 0 {name=C4 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 410 570 0 0 {name=l31 lab=tp}
+C {lab_pin.sym} 410 630 0 0 {name=l32 lab=vss}
+T {PMOS source and well} 380 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 540 600 0 0 {name=C5 C=8f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 540 570 0 0 {name=l33 lab=nd1}
+C {lab_pin.sym} 540 630 0 0 {name=l34 lab=vss}
+T {fold route} 510 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 670 600 0 0 {name=C6 C=8f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 670 570 0 0 {name=l35 lab=nd2}
+C {lab_pin.sym} 670 630 0 0 {name=l36 lab=vss}
+T {fold route} 640 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C7 C=8f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 800 570 0 0 {name=l37 lab=pd1}
+C {lab_pin.sym} 800 630 0 0 {name=l38 lab=vss}
+T {fold route} 770 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 20 750 0 0 {name=C8 C=8f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l39 lab=pd2}
+C {lab_pin.sym} 20 780 0 0 {name=l40 lab=vss}
+T {fold route} -10 795 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 150 750 0 0 {name=C9 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 150 720 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 150 780 0 0 {name=l42 lab=vss}
+T {bias route} 120 795 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 280 750 0 0 {name=C10 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 280 720 0 0 {name=l43 lab=vbp}
+C {lab_pin.sym} 280 780 0 0 {name=l44 lab=vss}
+T {bias route} 250 795 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 410 750 0 0 {name=C11 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 410 720 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 410 780 0 0 {name=l46 lab=vss}
+T {supply} 380 795 0 0 0.15 0.15 {}

@@ -7,45 +7,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 270 {}
-T {@symname} -50 -30 0 0 0.3 0.3 {}
-T {@name} -50 275 0 0 0.25 0.25 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=nd1 dir=inout}
-L 4 -80 10 -60 10 {}
-T {nd1} -55 4 0 0 0.2 0.2 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=nd2 dir=inout}
-L 4 -80 30 -60 30 {}
-T {nd2} -55 24 0 0 0.2 0.2 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=pd1 dir=inout}
-L 4 -80 50 -60 50 {}
-T {pd1} -55 44 0 0 0.2 0.2 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=pd2 dir=inout}
-L 4 -80 70 -60 70 {}
-T {pd2} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vbp dir=inout}
-L 4 -80 90 -60 90 {}
-T {vbp} -55 84 0 0 0.2 0.2 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=vbpc dir=inout}
-L 4 -80 110 -60 110 {}
-T {vbpc} -55 104 0 0 0.2 0.2 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=vbnc dir=inout}
-L 4 -80 130 -60 130 {}
-T {vbnc} -55 124 0 0 0.2 0.2 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=lt dir=inout}
-L 4 -80 150 -60 150 {}
-T {lt} -55 144 0 0 0.2 0.2 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=lb dir=inout}
-L 4 -80 170 -60 170 {}
-T {lb} -55 164 0 0 0.2 0.2 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=gp dir=inout}
-L 4 -80 190 -60 190 {}
-T {gp} -55 184 0 0 0.2 0.2 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=gn dir=inout}
-L 4 -80 210 -60 210 {}
-T {gn} -55 204 0 0 0.2 0.2 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=vdd dir=inout}
-L 4 -80 230 -60 230 {}
-T {vdd} -55 224 0 0 0.2 0.2 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=vss dir=inout}
-L 4 -80 250 -60 250 {}
-T {vss} -55 244 0 0 0.2 0.2 {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 260 {}
+L 4 80 260 -80 260 {}
+L 4 -80 260 -80 -20 {}
+T {@symname} -80 -50 0 0 0.3 0.3 {}
+T {@name} -80 265 0 0 0.25 0.25 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=nd1 dir=inout sim_pinnumber=1}
+T {nd1} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=nd2 dir=inout sim_pinnumber=2}
+T {nd2} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=pd1 dir=inout sim_pinnumber=3}
+T {pd1} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=pd2 dir=inout sim_pinnumber=4}
+T {pd2} -75 54 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vbp dir=inout sim_pinnumber=5}
+T {vbp} -75 74 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbpc dir=inout sim_pinnumber=6}
+T {vbpc} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vbnc dir=inout sim_pinnumber=7}
+T {vbnc} -75 114 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=lt dir=inout sim_pinnumber=8}
+T {lt} -75 134 0 0 0.2 0.2 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=lb dir=inout sim_pinnumber=9}
+T {lb} -75 154 0 0 0.2 0.2 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=gp dir=inout sim_pinnumber=10}
+T {gp} -75 174 0 0 0.2 0.2 {}
+L 4 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=gn dir=inout sim_pinnumber=11}
+T {gn} -75 194 0 0 0.2 0.2 {}
+L 4 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=vdd dir=inout sim_pinnumber=12}
+T {vdd} -75 214 0 0 0.2 0.2 {}
+L 4 -100 240 -80 240 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=vss dir=inout sim_pinnumber=13}
+T {vss} -75 234 0 0 0.2 0.2 {}
