@@ -1,5 +1,6 @@
 """Reading ngspice wrdata files."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -34,15 +35,15 @@ def read_wrdata(path, vectors):
     return scale, [table[:, column] for column in range(1, table.shape[1], 2)]
 
 
-def split_runs(scale, keys):
-    """Split rows into runs by the value of `keys`, in order of first appearance."""
-    runs = []
-    for key in dict.fromkeys(keys):
-        chosen = keys == key
-        runs.append((key, chosen))
-    return runs
-
-
 def report(name, value):
     """Print a figure as signoff reads it."""
     print(f"{name} = {value:.6g}")
+
+
+def command_line(main, name):
+    """Run main(argv) as a command: a MeasureError ends it with a message and exit status 1."""
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure.{name}: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,8 @@
 """Unity-gain frequency, phase margin and low-frequency gain of a loop-gain response."""
 
-import sys
-
 import numpy as np
 
-from .data import MeasureError, read_wrdata, report
+from .data import MeasureError, command_line, read_wrdata, report
 
 
 def margins(frequency, loopgain):
@@ -68,8 +66,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure.loopgain: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "loopgain")

@@ -1,10 +1,8 @@
 """Slew rate on full-range steps, and the least class-AB current during them."""
 
-import sys
-
 import numpy as np
 
-from .data import MeasureError, read_wrdata, report
+from .data import MeasureError, command_line, read_wrdata, report
 from .edges import find_edges, settled_until
 
 
@@ -58,8 +56,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure.slew: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "slew")

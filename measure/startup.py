@@ -1,10 +1,8 @@
 """Start-up time of the buffer and its reference."""
 
-import sys
-
 import numpy as np
 
-from .data import MeasureError, read_wrdata, report
+from .data import MeasureError, command_line, read_wrdata, report
 
 BAND = 5e-3
 REFERENCE_TOLERANCE = 0.02
@@ -74,8 +72,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure.startup: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "startup")

@@ -1,10 +1,8 @@
 """Overshoot of a follower's small steps."""
 
-import sys
-
 import numpy as np
 
-from .data import MeasureError, read_wrdata, report
+from .data import MeasureError, command_line, read_wrdata, report
 from .edges import find_edges, settled_until, uniform
 
 
@@ -47,8 +45,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure.step: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "step")

@@ -1,10 +1,8 @@
 """Total harmonic distortion of a tone sampled on a uniform grid over whole periods."""
 
-import sys
-
 import numpy as np
 
-from .data import MeasureError, read_wrdata, report
+from .data import MeasureError, command_line, read_wrdata, report
 
 
 def thd_db(time, signal, fundamental, harmonics=10):
@@ -53,8 +51,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure.thd: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "thd")
