@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from the schematic at tt unless a corner is named.
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from schematic simulations at tt unless a corner is named. Those that describe the state before a fix come from sizing runs of the first-cut netlist that were not recorded. Gains, margins and start-up times of the circuit as it is now come from run 2026-12-25-first-cut in runs/. Operating-point details (node voltages, Vds against Vdsat, branch currents and their shares) come from unrecorded sizing runs of the same netlists.
 
 ## Wide PMOS fingers carry almost no current
 
