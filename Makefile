@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules picture results test pytest signoff headroom crossings nqs mismatch clean
+.PHONY: all netlist layout layout-rules picture results test pytest signoff headroom crossings nqs mismatch plots clean
 
 all: results
 
@@ -113,6 +113,35 @@ mismatch: netlist
 	  signoff sim records/tolrailbuffer-mismatch.toml offset_mc --corner tt --samples 30 2>&1 || exit 1; \
 	done > $(RECORD_RUN)/mismatch.txt
 	@echo "mismatch: wrote $(RECORD_RUN)/mismatch.txt"
+
+# datasheet plots from the extracted blocks at the three corners; the printed figures go to PLOTS_RUN
+PLOTS_RUN ?= runs/2026-12-25-datasheet-plots
+PLOTS_DIR := build/plots
+PLOTS_CORNERS := tt ss_cold ff_hot
+PLOTS_SIM := build/signoff/tolrailbuffer.sim.follower_dc+loop+step/spec
+THD_SIM := build/signoff/tolrailbuffer.sim.thd/spec
+
+# copy each corner's run folders out, because the next signoff sim empties them;
+# -j 2 keeps two simulations at a time on the shared machine
+plots: netlist layout
+	@rm -rf $(PLOTS_DIR); mkdir -p $(PLOTS_DIR) $(PLOTS_RUN)
+	@for corner in $(PLOTS_CORNERS); do \
+	  echo "plots: follower_dc loop step at $$corner"; \
+	  signoff sim -j 2 signoff/tolrailbuffer.toml follower_dc loop step --corner $$corner > $(PLOTS_RUN)/sim-$$corner.txt 2>&1 \
+	    || { cat $(PLOTS_RUN)/sim-$$corner.txt; exit 1; }; \
+	  cp $(PLOTS_SIM)/values.csv $(PLOTS_RUN)/values-$$corner.csv; \
+	  cp -r $(PLOTS_SIM)/follower_dc $(PLOTS_SIM)/loop $(PLOTS_SIM)/step $(PLOTS_DIR)/; \
+	done
+	@echo "plots: thd at tt, 1.14 V"
+	@signoff sim -j 2 signoff/tolrailbuffer.toml thd --corner tt --at vdd=1.14 > $(PLOTS_RUN)/sim-thd-tt-1.14.txt 2>&1 \
+	  || { cat $(PLOTS_RUN)/sim-thd-tt-1.14.txt; exit 1; }
+	@cp $(THD_SIM)/values.csv $(PLOTS_RUN)/values-thd-tt-1.14.csv
+	@cp -r $(THD_SIM)/thd $(PLOTS_DIR)/
+	@for corner in $(PLOTS_CORNERS); do grep -h "^input \|^step of " $(PLOTS_DIR)/loop/$$corner/post.log $(PLOTS_DIR)/step/$$corner/post.log \
+	  | sed "s/^/$$corner: /"; done > $(PLOTS_RUN)/levels.txt
+	@echo "plots: doc/plots.py $(PLOTS_DIR) doc"
+	@$(PYTHON) doc/plots.py $(PLOTS_DIR) doc > $(PLOTS_RUN)/plots.txt 2>&1 || { cat $(PLOTS_RUN)/plots.txt; exit 1; }
+	@cat $(PLOTS_RUN)/plots.txt
 
 clean:
 	rm -rf build

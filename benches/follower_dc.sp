@@ -21,6 +21,7 @@ setplot const
 let top = op1.supply - 0.1
 let middle = op1.supply / 2
 dc vsrc 0.1 $&top 0.002
+wrdata follower_dc.txt v(in) v(out)
 let error = v(out) - v(in)
 meas dc error_max max error
 meas dc error_min min error
