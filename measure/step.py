@@ -12,7 +12,8 @@ def overshoot_pct(time, stimulus, output, least=5e-3, most=20e-3, within=5e-9):
     A step is an input change of least..most volts within `within` seconds. Its window
     runs to the next movement of the input; the settled value is the output's mean over
     the window's last fifth, the starting value its mean over the 50 ns before the step.
-    Returns [(time of step, step volts, overshoot %)].
+    An output whose last fifth still spans more than half the step is taken against the
+    input's new level instead. Returns [(time of step, step volts, overshoot %)].
     """
     time, stimulus, output = (np.asarray(vector, float) for vector in (time, stimulus, output))
     dt = uniform(time)
@@ -22,13 +23,23 @@ def overshoot_pct(time, stimulus, output, least=5e-3, most=20e-3, within=5e-9):
         if stop - end < 10:
             raise MeasureError(f"the step at {time[start] * 1e6:.3f} us has no window to settle in")
         before = output[max(0, start - int(50e-9 / dt)):start + 1].mean()
-        settled = output[stop - (stop - end) // 5:stop].mean()
+        size = stimulus[end] - stimulus[start]
+        tail = output[stop - (stop - end) // 5:stop]
+
+        # take an output still swinging at the window's end by its widest excursion from the input's new level,
+        # because it has no settled value and an oscillating follower must read as failing, not as unmeasured
+        if np.ptp(tail) > abs(size) / 2:
+            peak = np.max(np.abs(output[end:stop] - (before + size)))
+            results.append((time[start], size, peak / abs(size) * 100))
+            continue
+
+        settled = tail.mean()
         step = settled - before
-        direction = np.sign(stimulus[end] - stimulus[start])
+        direction = np.sign(size)
         if step * direction <= 0:
             raise MeasureError(f"the output moved against the input step at {time[start] * 1e6:.3f} us")
         peak = np.max(direction * (output[end:stop] - settled))
-        results.append((time[start], stimulus[end] - stimulus[start], max(0.0, peak) / abs(step) * 100))
+        results.append((time[start], size, max(0.0, peak) / abs(step) * 100))
     if not results:
         raise MeasureError("the input holds no step")
     return results

@@ -45,6 +45,15 @@ def test_output_against_the_step_is_refused():
         overshoot_pct(time, stimulus, 2 * 0.6 - output)
 
 
+def test_oscillating_output_reads_as_large_overshoot():
+    time, stimulus, output = record((0.5, 0.5, 0.5))
+    ringing = 0.03 * np.sin(2 * np.pi * 4e6 * time) * ((time >= 2e-6) & (time < 4.5e-6))
+    found = overshoot_pct(time, stimulus, output + ringing)
+    overshoots = [overshoot for _, _, overshoot in found]
+    assert overshoots[0] == pytest.approx(316, abs=16)
+    assert overshoots[1:] == pytest.approx([want(0.5)] * 2, abs=0.3)
+
+
 def test_large_moves_are_not_small_steps():
     time, stimulus, output = record((0.5, 0.5, 0.5), size=0.2)
     with pytest.raises(MeasureError, match="no step"):
