@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules picture results test pytest signoff headroom crossings nqs mismatch plots clean
+.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch plots clean
 
 all: results
 
@@ -36,8 +36,15 @@ build/layout/core.gds: $(wildcard layout/*.tcl) layout/extblock.py
 picture: layout
 	$(PYTHON) layout/render.py build/layout/core.gds doc/core.png 1200
 
+# compile the Verilog-A model that the model bench fits
+model: build/model/tolrailbuffer.osdi
+
+build/model/tolrailbuffer.osdi: model/tolrailbuffer.va
+	@mkdir -p build/model
+	openvaf model/tolrailbuffer.va -o $@
+
 # run every bench at the typical corner and keep the table
-results: netlist layout
+results: netlist layout model
 	signoff sim signoff/tolrailbuffer.toml $(BENCHES) --corner tt
 	cp "$$(ls -td build/signoff/tolrailbuffer.sim.*/spec | head -n 1)/table.md" build/results-tt.md
 	@echo "results: build/results-tt.md"
@@ -52,7 +59,7 @@ pytest:
 layout-rules: layout
 	$(PYTHON) -m measure.layout_rules build/layout/core.gds
 
-signoff: netlist layout
+signoff: netlist layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
