@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch plots clean
+.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch plots views model-records clean
 
 all: results
 
@@ -149,6 +149,50 @@ plots: netlist layout
 	@echo "plots: doc/plots.py $(PLOTS_DIR) doc"
 	@$(PYTHON) doc/plots.py $(PLOTS_DIR) doc > $(PLOTS_RUN)/plots.txt 2>&1 || { cat $(PLOTS_RUN)/plots.txt; exit 1; }
 	@cat $(PLOTS_RUN)/plots.txt
+
+# every row's bench at the three corners in each view: schematic, extracted blocks, fitted model
+VIEWS_RUN ?= runs/2026-12-25-views
+VIEW_BENCHES := $(BENCHES) model
+MODEL_BENCHES := openloop loop follower_dc thd function step slew model
+CORNERS := tt ss_cold ff_hot
+
+views: netlist layout model
+	@mkdir -p $(VIEWS_RUN)
+	@for corner in $(CORNERS); do \
+	  echo "views: schematic at $$corner"; \
+	  signoff sim signoff/tolrailbuffer.toml $(VIEW_BENCHES) --schematic --corner $$corner > $(VIEWS_RUN)/schematic-$$corner.txt 2>&1 \
+	    || echo "views: schematic at $$corner failed to run"; \
+	  cp "$$(ls -td build/signoff/tolrailbuffer.sim.*/spec | head -n 1)/table.md" $(VIEWS_RUN)/schematic-$$corner.md; \
+	  echo "views: extracted at $$corner"; \
+	  signoff sim signoff/tolrailbuffer.toml $(VIEW_BENCHES) --corner $$corner > $(VIEWS_RUN)/extracted-$$corner.txt 2>&1 \
+	    || echo "views: extracted at $$corner failed to run"; \
+	  cp "$$(ls -td build/signoff/tolrailbuffer.sim.*/spec | head -n 1)/table.md" $(VIEWS_RUN)/extracted-$$corner.md; \
+	  echo "views: model at $$corner"; \
+	  signoff sim records/tolrailbuffer-model.toml $(MODEL_BENCHES) --corner $$corner > $(VIEWS_RUN)/model-$$corner.txt 2>&1 \
+	    || echo "views: model at $$corner failed to run"; \
+	  cp "$$(ls -td build/signoff/tolrailbuffer-model.sim.*/spec | head -n 1)/table.md" $(VIEWS_RUN)/model-$$corner.md; \
+	done
+	@echo "views: wrote $(VIEWS_RUN)"
+
+# long records on the model: 0.1 mV linearity grid and a 64-period 1 kHz spectrum at each corner,
+# and the 10 kHz THD of the model beside the transistors' at ss_cold and ff_hot
+MODEL_RUN ?= runs/2026-12-25-model-records
+
+model-records: netlist layout model
+	@mkdir -p $(MODEL_RUN)
+	@for corner in $(CORNERS); do \
+	  echo "== signoff sim records/tolrailbuffer-model.toml linearity --corner $$corner"; \
+	  signoff sim records/tolrailbuffer-model.toml linearity --corner $$corner 2>&1 || echo "model-records: linearity failed to run"; \
+	  echo "== signoff sim records/tolrailbuffer-model.toml thd_1k --corner $$corner --at vdd=1.14"; \
+	  signoff sim records/tolrailbuffer-model.toml thd_1k --corner $$corner --at vdd=1.14 2>&1 || echo "model-records: thd_1k failed to run"; \
+	done > $(MODEL_RUN)/model-records.txt
+	@for corner in ss_cold ff_hot; do \
+	  echo "== model: signoff sim records/tolrailbuffer-model.toml thd --corner $$corner"; \
+	  signoff sim records/tolrailbuffer-model.toml thd --corner $$corner 2>&1 || echo "model-records: model thd failed to run"; \
+	  echo "== transistors: signoff sim signoff/tolrailbuffer.toml thd --corner $$corner"; \
+	  signoff sim signoff/tolrailbuffer.toml thd --corner $$corner 2>&1 || echo "model-records: transistor thd failed to run"; \
+	done > $(MODEL_RUN)/thd-beside.txt
+	@echo "model-records: wrote $(MODEL_RUN)"
 
 clean:
 	rm -rf build

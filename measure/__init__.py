@@ -1,1 +1,1 @@
-"""Measurements on ngspice's written data: loop gain, distortion, start-up, steps and slew."""
+"""Measurements on ngspice's written data: loop gain, distortion, start-up, steps, slew and the datasheet's curves."""

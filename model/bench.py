@@ -36,7 +36,7 @@ def run_deck(folder, name, text):
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not line.startswith("Circuit:")]
     if status != 0 or errors:
         raise BenchError(f"{name}: ngspice failed (exit {status}): {errors[0] if errors else 'see ' + str(folder / (name + '.log'))}")
     print(f"model: {name} ran in {time.monotonic() - started:.1f} s")
@@ -167,13 +167,8 @@ def ugf_errors(model, transistor):
     return errors, max(abs(error) for error in errors)
 
 
-def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
-    supply, corner = float(setting("SIGNOFF_VDD")), setting("SIGNOFF_CORNER")
-    osdi = OSDI.resolve()
-    if not osdi.is_file():
-        raise BenchError(f"{OSDI}: no such file; run make model")
+def fit_at_corner(folder, header, netlist, supply, corner, osdi):
+    """Run the block benches and the Miller path's devices in folder, fit, and return the fit's prediction."""
 
     # run the block benches on this corner's cells
     logs = {}
@@ -195,6 +190,17 @@ def main():
         _, prediction = model_fit.main([str(folder), "--osdi", str(osdi), "--title", f"corner {corner}, fitted from the block benches"])
     except model_fit.FitError as error:
         raise BenchError(f"fit: {error}") from None
+    return prediction
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    supply, corner = float(setting("SIGNOFF_VDD")), setting("SIGNOFF_CORNER")
+    osdi = OSDI.resolve()
+    if not osdi.is_file():
+        raise BenchError(f"{OSDI}: no such file; run make model")
+    prediction = fit_at_corner(folder, header, netlist, supply, corner, osdi)
 
     # run the model follower and the transistor follower side by side
     levels = [0.1, supply / 2, supply - 0.1]

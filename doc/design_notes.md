@@ -97,3 +97,19 @@ offset_mc reads 1.58 and 2.13 mV on the extracted blocks against 1.09 and 1.53 m
 ## Matching compromises in the drawn core
 
 Every generator instance draws its own guard ring, so the end dummies of each pair row sit about 1.4 um from the pair's outer finger rather than at the 0.38 um finger gap. The same gap lies between every pair of neighbouring units, so each unit still sees the same surroundings. The port order of the joining nets (nd1, nd2, pd1, pd2 side by side) leaves nd2 between two Metal4 neighbours and nd1 beside one, so the drain nets differ by 1.7% in inpairs (13.0 and 13.2 fF) and by 3 to 4% in summing, where the nd straps sit 0.8 um apart in height. Across the whole fold nodes (about 65 and 47 fF) the difference is under 2 fF. The fold sources in summing are interdigitated over 18 drain columns, 9 for each device, so their centroids differ by a ninth of a column (about 0.5 um). A ring-free drawing with one ring painted around each row would close the dummy gap; it was left for a later layout pass.
+
+## An oscillating follower read as unmeasured
+
+With both Miller capacitors at half their value the follower oscillates at ff_hot, and the mean of the step window's last fifth fell on the wrong side of the step. measure.step stopped with "the output moved against the input step", so the stability row was reported as not measured rather than failed, and the planted fault aimed at it was not counted as caught. An output whose last fifth still spans more than half the step is now taken by its widest excursion from the input's new level, which reads 60 to 1460% on that run. An output that settles on the wrong side still stops the measurement.
+
+## The lumped model missed the first stage's own poles
+
+The first model fed the pairs' current straight into one node with R1 and C1. Its follower UGF was 35 to 46% high at VDD/2 at every corner, although it was within 10% at the range ends. Where both pairs conduct the crossing lies near the nulling zero (about 11 MHz at tt), and there the transistors' first stage has already lost about 24 degrees to the mirror pole at lb and the fold nodes. The model now passes a share of the pairs' current through a mirror pole and all of it through a fold-node pole, each fitted against common mode from the summing side's short-circuit current into gp and gn (block_classab, 1 Hz to 100 MHz). Run 2026-12-25-model.
+
+## block_inpairs reads the pairs' gm low
+
+block_inpairs takes gm at 1 Hz with gp and gn free to swing, so the fold nodes move and the pairs' own output conductance takes part of the signal current. Against the first stage's short-circuit transconductance at the gates the reading is 12% low at VDD - 0.1 V at tt and 25% low at 0.1 V at ff_hot, which left the model 5.6 to 8.7% off. The fit keeps block_inpairs' logistics for the shape of each pair's turn-off and scales their sum to the short-circuit value at each level. Run 2026-12-25-model.
+
+## Slew at ss_cold rests on the NMOS tail alone (open, stretch)
+
+The slower full-range edge rises at about 4 V/us while both pairs conduct and at 2 V/us above 0.7 V, where the follower's own output turns the PMOS pair's tail off and the 7.0 uA NMOS tail alone charges 3.1 pF. With one pair driving, the slew over the unity-gain frequency is fixed by the pair's Id/gm, so a larger tail returns the slew only at the cost of phase margin, and a larger Cc gives it back. A larger NMOS tail (9 units) reached 4.24 V/us on the schematic but left 55.7 degrees at ff_hot. The three attempts are in run 2026-12-25-slew, and the row stays a stretch miss at 3.26 V/us.
