@@ -67,8 +67,10 @@ Plan
      - A 100 mV step slews the pairs, which hides ringing.
      - medium
      - 10 mV steps of both polarities at three levels; slew apart.
-     - step and slew benches
-     - met; the half-Cc fault that must fail stability comes with the model
+     - step and slew benches; faults miller_half_pm and miller_half_stability
+     - met; with both Miller capacitors halved the follower oscillates and
+       fails both pm and stability (faults check of
+       signoff/tolrailbuffer.toml)
    * - R6
      - With the input at VDD/2 a dead buffer reads as started, and uic turns
        every PMOS on.
@@ -84,16 +86,19 @@ Plan
      - gm and slew current follow the common mode; fitted from block benches
        only; compared at three levels.
      - block benches (block_bias, block_inpairs, block_summing,
-       block_classab); model bench
-     - open: the block benches exist, the model does not
+       block_classab); model bench; tests/test_fit.py
+     - closed: the model's UGF is within 2.1, 1.7 and 4.2% of the
+       extracted transistors' at tt, ss_cold and ff_hot, worst of the three
+       levels (run 2026-12-25-model); the fit reads no row bench
    * - R8
      - The THD budget left out the step in tracking error where the second
        pair turns on.
      - medium
      - Static and dynamic parts budgeted together.
      - thd bench at every corner; the model's THD beside it
-     - met on the transistors (worst -66.4 dB, schematic); the model's THD
-       comes with the model
+     - closed: worst -66.4 dB on the extracted transistors; the model reads
+       -66.3 dB beside -66.4 dB at ss_cold and -72.5 dB beside -73.6 dB at
+       ff_hot (``make model-records``, run 2026-12-25-model-records)
    * - R9
      - At the range ends the output device carries the load at a Vds of a few
        UT, and the gain term alone can exceed 1 mV.
@@ -158,8 +163,10 @@ First cut, while built
      - gm and slew current are sums of two pair contributions, each with its
        own turn-off logistic in the common mode; the bench prints the
        absolute UGF error, worst of three levels.
-     - model bench
-     - open: comes with the model
+     - model bench; tests/test_fit.py (a synthetic gm that doubles
+       mid-range, one pair's gm doubled, the pairs swapped)
+     - closed: the bench prints the absolute error at each level and
+       ugf_err_pct, the worst of the three (run 2026-12-25-model)
    * - S4
      - The openloop bench without its load would read the gain of an
        unloaded output stage.
@@ -279,8 +286,11 @@ Plan for layout and model
        model fitted from it meets model_ugf by construction.
      - high
      - Fit from block benches only; the Miller fault must move p1 and UGF.
-     - model bench; fit tests
-     - open: comes with the model
+     - model bench; fit tests; the Miller fault's model run
+     - closed: the fit reads block_inpairs, block_summing, block_classab and
+       the netlist's Miller devices only; with both Miller capacitors
+       halved the fitted p1 and the model's UGF move (run
+       2026-12-25-model-records)
    * - L4
      - A crossing corner in signoff/tolrailbuffer.toml would run every locked
        row and fault there in CI.

@@ -418,15 +418,17 @@ proc draw_classab {} {
     }
 
     # join each row of bottom plates to its resistor through a metal5 tab
+    # The tab stretches to stay on its row's bottom plate when the capacitors are drawn smaller.
     set cz1 [expr {$out_low + 2.7}]
     set x [lindex [classab_label rz1 R1] 0]
     classab_drop $x [lindex [classab_label rz1 R1] 1] $cz1
     set cz2 [lindex [classab_label rz2 R1] 1]
     via via2 [lindex [classab_label rz2 R1] 0] $cz2
-    foreach {net x y} [list cz1 $x $cz1 cz2 [lindex [classab_label rz2 R1] 0] $cz2] {
+    foreach {net x y row} [list cz1 $x $cz1 $low cz2 [lindex [classab_label rz2 R1] 0] $cz2 $high] {
+        set reach [expr {min(max($y, $row + 1.0), $row + $cap - 1.0)}]
         via via3 $x $y
         rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$plate - 0.6}] [expr {$y + 0.25}]
-        rect m5 [expr {$plate - 1.6}] [expr {$y - 1}] [expr {$plate + 0.1}] [expr {$y + 1}]
+        rect m5 [expr {$plate - 1.6}] [expr {min($y, $reach) - 1}] [expr {$plate + 0.1}] [expr {max($y, $reach) + 1}]
         via via4 [expr {$plate - 0.9}] $y
         net_label $net m4 [expr {$x + 1.0}] $y
     }

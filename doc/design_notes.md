@@ -113,3 +113,7 @@ block_inpairs takes gm at 1 Hz with gp and gn free to swing, so the fold nodes m
 ## Slew at ss_cold rests on the NMOS tail alone (open, stretch)
 
 The slower full-range edge rises at about 4 V/us while both pairs conduct and at 2 V/us above 0.7 V, where the follower's own output turns the PMOS pair's tail off and the 7.0 uA NMOS tail alone charges 3.1 pF. With one pair driving, the slew over the unity-gain frequency is fixed by the pair's Id/gm, so a larger tail returns the slew only at the cost of phase margin, and a larger Cc gives it back. A larger NMOS tail (9 units) reached 4.24 V/us on the schematic but left 55.7 degrees at ff_hot. The three attempts are in run 2026-12-25-slew, and the row stays a stretch miss at 3.26 V/us.
+
+## Bottom-plate tab left behind by smaller capacitors
+
+The first build of the half-Miller fault drew the capacitors at 15.91 um but left the cz1 tab at its old height, under the lower row of plates. The extraction then showed rz1 on one net and both cc1 plates on another, so the fault opened one Miller path rather than halving it. layout/classab.tcl now stretches each tab vertically until it lands at least 1 um inside its row's bottom plate. At the drawn size the tabs already do, and the GDS is unchanged (KLayout LayoutDiff). With the fault the core passes LVS against the halved schematic.
