@@ -161,15 +161,15 @@ views: netlist layout model
 	@for corner in $(CORNERS); do \
 	  echo "views: schematic at $$corner"; \
 	  signoff sim signoff/tolrailbuffer.toml $(VIEW_BENCHES) --schematic --corner $$corner > $(VIEWS_RUN)/schematic-$$corner.txt 2>&1 \
-	    || echo "views: schematic at $$corner failed to run"; \
+	    || echo "views: schematic at $$corner: signoff sim exited non-zero (a binding row missed or a bench failed, see its log)"; \
 	  cp "$$(ls -td build/signoff/tolrailbuffer.sim.*/spec | head -n 1)/table.md" $(VIEWS_RUN)/schematic-$$corner.md; \
 	  echo "views: extracted at $$corner"; \
 	  signoff sim signoff/tolrailbuffer.toml $(VIEW_BENCHES) --corner $$corner > $(VIEWS_RUN)/extracted-$$corner.txt 2>&1 \
-	    || echo "views: extracted at $$corner failed to run"; \
+	    || echo "views: extracted at $$corner: signoff sim exited non-zero (a binding row missed or a bench failed, see its log)"; \
 	  cp "$$(ls -td build/signoff/tolrailbuffer.sim.*/spec | head -n 1)/table.md" $(VIEWS_RUN)/extracted-$$corner.md; \
 	  echo "views: model at $$corner"; \
 	  signoff sim records/tolrailbuffer-model.toml $(MODEL_BENCHES) --corner $$corner > $(VIEWS_RUN)/model-$$corner.txt 2>&1 \
-	    || echo "views: model at $$corner failed to run"; \
+	    || echo "views: model at $$corner: signoff sim exited non-zero (a binding row missed or a bench failed, see its log)"; \
 	  cp "$$(ls -td build/signoff/tolrailbuffer-model.sim.*/spec | head -n 1)/table.md" $(VIEWS_RUN)/model-$$corner.md; \
 	done
 	@echo "views: wrote $(VIEWS_RUN)"
@@ -182,15 +182,15 @@ model-records: netlist layout model
 	@mkdir -p $(MODEL_RUN)
 	@for corner in $(CORNERS); do \
 	  echo "== signoff sim records/tolrailbuffer-model.toml linearity --corner $$corner"; \
-	  signoff sim records/tolrailbuffer-model.toml linearity --corner $$corner 2>&1 || echo "model-records: linearity failed to run"; \
+	  signoff sim records/tolrailbuffer-model.toml linearity --corner $$corner 2>&1 || echo "model-records: linearity: signoff sim exited non-zero"; \
 	  echo "== signoff sim records/tolrailbuffer-model.toml thd_1k --corner $$corner --at vdd=1.14"; \
-	  signoff sim records/tolrailbuffer-model.toml thd_1k --corner $$corner --at vdd=1.14 2>&1 || echo "model-records: thd_1k failed to run"; \
+	  signoff sim records/tolrailbuffer-model.toml thd_1k --corner $$corner --at vdd=1.14 2>&1 || echo "model-records: thd_1k: signoff sim exited non-zero"; \
 	done > $(MODEL_RUN)/model-records.txt
 	@for corner in ss_cold ff_hot; do \
 	  echo "== model: signoff sim records/tolrailbuffer-model.toml thd --corner $$corner"; \
-	  signoff sim records/tolrailbuffer-model.toml thd --corner $$corner 2>&1 || echo "model-records: model thd failed to run"; \
+	  signoff sim records/tolrailbuffer-model.toml thd --corner $$corner 2>&1 || echo "model-records: model thd: signoff sim exited non-zero"; \
 	  echo "== transistors: signoff sim signoff/tolrailbuffer.toml thd --corner $$corner"; \
-	  signoff sim signoff/tolrailbuffer.toml thd --corner $$corner 2>&1 || echo "model-records: transistor thd failed to run"; \
+	  signoff sim signoff/tolrailbuffer.toml thd --corner $$corner 2>&1 || echo "model-records: transistor thd: signoff sim exited non-zero"; \
 	done > $(MODEL_RUN)/thd-beside.txt
 	@echo "model-records: wrote $(MODEL_RUN)"
 

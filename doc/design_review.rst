@@ -68,9 +68,10 @@ Plan
      - medium
      - 10 mV steps of both polarities at three levels; slew apart.
      - step and slew benches; faults miller_half_pm and miller_half_stability
-     - met; with both Miller capacitors halved the follower oscillates and
-       fails both pm and stability (faults check of
-       signoff/tolrailbuffer.toml)
+     - met; with both Miller capacitors halved the phase margin falls to
+       26 to 41 deg and the overshoot rises to 26 to 41%, so the fault fails
+       both pm and stability at every corner (extracted, run
+       2026-12-25-model-records)
    * - R6
      - With the input at VDD/2 a dead buffer reads as started, and uic turns
        every PMOS on.

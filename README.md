@@ -1,6 +1,6 @@
 # tolrailbuffer
 
-tolrailbuffer is a rail-to-rail unity-gain buffer that drives the SAR ADC of a wearable sensor hub. It is built on IHP SG13G2 with sg13_lv devices only and runs from 1.14 V to 1.32 V between 0 C and 70 C. Its main figure is the follower's systematic offset, which moves by at most 3 mV as the input goes from 0.1 V to VDD - 0.1 V, so the ADC sees one constant offset wherever the sensor signal sits.
+tolrailbuffer is a rail-to-rail unity-gain buffer that drives the SAR ADC of a wearable sensor hub. It is built on IHP SG13G2 with sg13_lv devices only and runs from 1.14 V to 1.32 V between 0 C and 70 C. Its main figure is the follower's systematic offset, which moves by at most 3 mV as the input goes from 0.1 V to VDD - 0.1 V, so the ADC sees one constant offset wherever the sensor signal sits. The datasheet is doc/datasheet.md.
 
 The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases two input pairs that fold into one summing stage. The summing stage drives a push-pull output through a Monticelli class-AB pair, and two Miller capacitors with nulling resistors compensate the loop.
 
@@ -20,29 +20,29 @@ The amplifier is a complementary-input folded cascode with a floating class-AB o
 
 ## Results
 
-The figures below come from `signoff run` in `bash .ci/run` on a fresh clone, recorded in runs/2026-12-25-extracted. inpairs, summing and classab were simulated as extracted from their drawn layouts, bias as its schematic, with the joining wires' loads from the core's extraction. Each figure is the worst value at that corner over the bench's conditions. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
+The figures below come from `make views` on commit db4dbb6 (run 2026-12-25-views). The View column says where each comes from: E is the extracted view (inpairs, summing and classab extracted from their drawn layouts, bias from its schematic, the joining wires' loads from the core's extraction) and M the Verilog-A model fitted from the block benches. Each figure is the worst at that corner over the bench's conditions. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The datasheet (doc/datasheet.md) gives every row in the schematic, extracted and model views, with the curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Open-loop DC gain, out at VDD/2 | >= 70 dB | 80.7 | 79.9 | 77.2 | met |
-| Follower phase margin, input 0.1 V to VDD - 0.1 V | >= 55 deg | 68.7 | 72.8 | 62.1 | met |
-| Follower unity-gain frequency, lowest | >= 3 MHz | 3.68 | 3.70 | 4.63 | met |
-| Follower unity-gain frequency at ss, 1.14 V, 70 C | >= 3 MHz | | 3.14 | | met |
-| Systematic offset shift, 1.14-1.32 V, 0-70 C | <= 3 mV | 0.20 | 0.20 | 0.22 | met |
-| Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 mV | 1.58 | | | met |
-| Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 mV | 2.13 | | | met |
-| THD, 0.8 Vpp 10 kHz at 1.14 V | <= -56 dB | -70.6 | -66.4 | -73.6 | met |
-| Quiescent supply current | <= 250 uA | 182 | | | met |
-| Tracking error on a 0.1 V to VDD - 0.1 V triangle | <= 10 mV | 0.62 | 0.61 | 0.55 | met |
-| 10 mV step overshoot | <= 20 % | 2.1 | 0.003 | 5.8 | met |
-| Start-up time, three cases | <= 20 us | 3.3 | 4.2 | 2.1 | met |
-| Model UGF error | <= 15 % | | | | model not built, pending |
-| Open-loop DC gain (stretch) | >= 80 dB | 80.7 | 79.9 | 77.2 | missed at ss_cold and ff_hot |
-| Slew rate, slower edge (stretch) | >= 5 V/us | 5.36 | 3.26 | 9.21 | missed at ss_cold |
-| Quiescent supply current at every corner (stretch) | <= 250 uA | 182 | 125 | 276 | missed at ff_hot |
-| Input noise at 1 kHz (reported) | | 193 | 193 | 198 | nV/rtHz |
+| Row | Limit | View | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Open-loop DC gain, out at VDD/2 | >= 70 dB | E | 80.7 | 79.9 | 77.2 | met |
+| Follower phase margin, input 0.1 V to VDD - 0.1 V | >= 55 deg | E | 68.7 | 72.8 | 62.1 | met |
+| Follower unity-gain frequency, lowest | >= 3 MHz | E | 3.68 | 3.70 | 4.63 | met |
+| Follower unity-gain frequency at ss, 1.14 V, 70 C | >= 3 MHz | E | | 3.14 | | met |
+| Systematic offset shift, 1.14-1.32 V, 0-70 C | <= 3 mV | E | 0.20 | 0.20 | 0.22 | met |
+| Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 1.58 | 1.98 | 1.33 | met |
+| Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 2.13 | 2.19 | 1.92 | met |
+| THD, 0.8 Vpp 10 kHz at 1.14 V | <= -56 dB | E | -70.6 | -66.4 | -73.6 | met |
+| Quiescent supply current | <= 250 uA at tt | E | 182 | | | met |
+| Tracking error on a 0.1 V to VDD - 0.1 V triangle | <= 10 mV | E | 0.62 | 0.61 | 0.55 | met |
+| 10 mV step overshoot | <= 20 % | E | 2.1 | 0.003 | 5.8 | met |
+| Start-up time, three cases | <= 20 us | E | 3.3 | 4.2 | 2.1 | met |
+| Model UGF error against the transistors | <= 15 % | M against E | 2.1 | 1.7 | 4.1 | met |
+| Open-loop DC gain (stretch) | >= 80 dB | E | 80.7 | 79.9 | 77.2 | missed at ss_cold and ff_hot |
+| Slew rate, slower edge (stretch) | >= 5 V/us | E | 5.36 | 3.26 | 9.21 | missed at ss_cold |
+| Quiescent supply current at every corner (stretch) | <= 250 uA | E | 182 | 125 | 276 | missed at ff_hot |
+| Input noise at 1 kHz (reported) | | E | 193 | 193 | 198 | nV/rtHz |
 
-The drawn core passes the kit's DRC and LVS in signoff/core.toml. On the core alone, fed by the bias schematic, the offset shift is 0.22 mV worst against the plan's 1 mV. Figures on the schematic, the crossings of supply, temperature, process and passives, the headroom record and the mismatch share of each block are in runs/2026-12-25-corners and runs/2026-12-25-schematic-records. What is not met stands in signoff/pending and in doc/design_review.rst.
+The drawn core passes the kit's DRC and LVS in signoff/core.toml. On the core alone, fed by the bias schematic, the offset shift is 0.22 mV worst against the plan's 1 mV. Both planted Miller faults (both capacitors at half their value) bring the phase margin down to 26 to 41 deg and the overshoot up to 26 to 41%, and they move the model's fitted dominant pole and UGF (run 2026-12-25-model-records). What is not met stands at the end of this file, in signoff/pending and in doc/design_review.rst.
 
 ## Set-up
 
@@ -59,7 +59,7 @@ CI runs `bash .ci/run`, which installs what the checks use and calls `make test`
 
 ## Sign-off
 
-The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the extracted blocks, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited) and plants the start-up faults. signoff/core.toml checks the drawn core's DRC and LVS, runs its own row and plants the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdict of both configurations is SIGNOFF OPEN.
+The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the extracted blocks, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited), runs the model bench and plants the start-up faults and the half-Miller fault (once aimed at pm, once at stability). signoff/core.toml checks the drawn core's DRC and LVS, runs its own row and plants the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdict of both configurations is SIGNOFF OPEN.
 
 ## Cells and files
 
@@ -120,6 +120,6 @@ The start-up time is the last moment at which the circuit was not running, count
 
 ## What is not met
 
-The slew rate (a stretch row) is 3.26 V/us at ss_cold against 5 V/us, because the top of the rising edge runs on the NMOS tail alone, and the three attempts in run 2026-12-25-slew show that the phase margin or the offset sigma pays for any more. The quiescent current at ff_hot (276 uA, the project's own stretch row) and the open-loop gain stretch row at ss_cold and ff_hot are missed too. The design review record lists the plan's aims that are not met: the 66 dB range-end loop gain (48 dB at ff_hot), the rest current's tracking over the corners and the 2 UT headroom for the NMOS cascodes at ff 70 C. signoff/pending holds one row, the core's own offset row, which signoff cannot judge on a core fed by the bias schematic.
+The slew rate (a stretch row) is 3.26 V/us at ss_cold against 5 V/us, because the top of the rising edge runs on the NMOS tail alone, and the three attempts in run 2026-12-25-slew show that the phase margin pays for any more. The quiescent current at ff_hot (276 uA, the project's own stretch row) and the open-loop gain stretch row at ss_cold and ff_hot are missed too. The design review record lists the plan's aims that are not met: the 66 dB range-end loop gain (48 dB at ff_hot), the rest current's tracking over the corners and the 2 UT headroom for the NMOS cascodes at ff 70 C. signoff/pending holds one row, the core's own offset row, which signoff cannot judge on a core fed by the bias schematic.
 
 The specification has no logic, so there is no OpenROAD flow, no logic bench and no logic fault.

@@ -100,7 +100,7 @@ Every generator instance draws its own guard ring, so the end dummies of each pa
 
 ## An oscillating follower read as unmeasured
 
-With both Miller capacitors at half their value the follower oscillates at ff_hot, and the mean of the step window's last fifth fell on the wrong side of the step. measure.step stopped with "the output moved against the input step", so the stability row was reported as not measured rather than failed, and the planted fault aimed at it was not counted as caught. An output whose last fifth still spans more than half the step is now taken by its widest excursion from the input's new level, which reads 60 to 1460% on that run. An output that settles on the wrong side still stops the measurement.
+The first build of the half-Miller fault left one Miller path open (see the bottom-plate entry below), and the follower oscillated at ff_hot. The mean of the step window's last fifth then fell on the wrong side of the step, so measure.step stopped with "the output moved against the input step" and the stability row read as not measured rather than failed. An output whose last fifth still spans more than half the step is now taken by its widest excursion from the input's new level, which read 60 to 1460% on that run. An output that settles on the wrong side still stops the measurement. With the fault drawn as intended the follower rings without oscillating (26 to 41% overshoot).
 
 ## The lumped model missed the first stage's own poles
 

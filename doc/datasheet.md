@@ -1,0 +1,150 @@
+# tolrailbuffer datasheet
+
+tolrailbuffer is a rail-to-rail unity-gain buffer for the input of a SAR ADC, built on IHP SG13G2 with sg13_lv devices only. It follows an input anywhere from 0.1 V to VDD - 0.1 V on a 1.14 V to 1.32 V supply between 0 C and 70 C, and its systematic offset moves by no more than 0.22 mV over that range, so the ADC behind it sees one constant offset wherever the sensor signal sits. It draws 182 uA at 1.2 V and 27 C and drives 20 kohm in parallel with 10 pF. These figures come from the extracted layout (run 2026-12-25-views).
+
+The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases an NMOS and a PMOS input pair. Both pairs fold into one summing stage, whose cascode mirror turns their currents into one signal at the output gates. A Monticelli floating current source holds the push-pull output's rest current, and two Miller capacitors with nulling resistors compensate the loop. Where both pairs conduct, in the middle of the range, their transconductances add and the unity-gain frequency is 2.5 to 3 times that at the range ends (12.0 MHz against 4.7 and 3.7 MHz at tt, extracted).
+
+```
+          +----------------------- bias ------------------------+
+          | beta multiplier (rppd), start-up, cascode bias      |
+          | vbn vbnc vbp vbpc                                   |
+          +--+--------------+---------------+-------------------+
+             |              |               |
+  in ->  inpairs ------> summing -------> classab -----------> out
+  (inp)  NMOS pair  nd1,nd2  PMOS sources,   lt,lb  replica floating  |
+  (inn)  PMOS pair  pd1,pd2  cascodes, NMOS  gp,gn  source, class-AB  |
+    ^                        wide-swing mirror      pair, push-pull,  |
+    |                                               2 x cap_cmim      |
+    +----------------------- unity feedback (tolrailbuffer) ----------+
+```
+
+![Drawn core: inpairs, summing and classab](core.png)
+
+The drawn core (inpairs, summing and classab) measures 273 um by 64 um, the bounding box of the GDS that `make layout` builds. bias is delivered as a schematic. The picture is generated from the built GDS by `make picture` (layout/render.py).
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | input | signal input, 0.1 V to VDD - 0.1 V, characterised from a 1 kohm source |
+| out | output | buffered signal, characterised into 20 kohm to VDD/2 in parallel with 10 pF |
+| vdd | supply | 1.14 V to 1.32 V |
+| vss | ground | substrate and ground |
+
+The cell tolrailbuffer (spice/tolrailbuffer.spice) is the op amp rropamp (inp, inn, out, vdd, vss) with inn tied to out. If you need the op amp in another feedback network, instantiate rropamp, but note that it is characterised only as a follower. The drawn core brings out the bias lines vbn, vbnc, vbp and vbpc so that the bias cell can be placed beside it.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.14 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Input range | 0.1 | | VDD - 0.1 | V |
+| Load resistance to VDD/2 | 20 | | | kohm |
+| Load capacitance | | | 10 | pF |
+| Source resistance | | 1 | | kohm |
+
+There is no enable or power-down pin. The buffer starts by itself within 20 us of the supply reaching 90% of its value, for supply ramps from 1 us to 100 us. There is no offset trim, so each part keeps the random offset that mismatch gives it (1.6 mV sigma at 0.2 V and 2.1 mV at VDD - 0.2 V at tt, extracted, run 2026-12-25-views).
+
+## Corners and views
+
+Every figure below is the worst over the input range and over the bench's conditions at its corner. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, worst-case resistors and capacitors, 1.14 V, 0 C) and ff_hot (fast devices, best-case passives, 1.32 V, 70 C). The offset shift is also taken at 1.14 V and 1.32 V and at 0 C and 70 C at each corner, and the THD at 1.14 V.
+
+Three views are given. The schematic view simulates all four cells from their schematics. The extracted view simulates inpairs, summing and classab extracted from their drawn layouts, bias from its schematic, and the wires that join the blocks from the core's extraction. The model view replaces the whole amplifier with the Verilog-A model (model/tolrailbuffer.va), fitted at the same corner and condition from the block benches on the extracted blocks. The model has no noise, no mismatch, no supply current and no start-up, so those rows are given on transistors only.
+
+## Characteristics
+
+Figures from `make views` (run 2026-12-25-views, commit db4dbb6), except where a row names another run. S is the schematic view, E the extracted view and M the model view. A row without an M line is one that the model does not cover.
+
+| Characteristic | Limit | View | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Open-loop DC gain, out at VDD/2 | >= 70 | S | 80.7 | 79.9 | 77.2 | dB |
+| | | E | 80.7 | 79.9 | 77.2 | dB |
+| | | M | 79.3 | 77.6 | 76.6 | dB |
+| Follower phase margin, least over the input range | >= 55 | S | 70.2 | 74.2 | 63.6 | deg |
+| | | E | 68.7 | 72.8 | 62.1 | deg |
+| | | M | 77.9 | 80.4 | 71.3 | deg |
+| Follower unity-gain frequency, lowest over the input range | >= 3 | S | 3.81 | 3.74 | 4.71 | MHz |
+| | | E | 3.68 | 3.70 | 4.63 | MHz |
+| | | M | 3.69 | 3.76 | 4.64 | MHz |
+| Follower unity-gain frequency at 70 C (ss_cold column: ss, 1.14 V, 70 C) | >= 3 | S | 3.82 | 3.19 | 4.71 | MHz |
+| | | E | 3.74 | 3.14 | 4.63 | MHz |
+| Systematic offset shift, input 0.1 V to VDD - 0.1 V, worst of 1.14 V and 1.32 V, 0 C and 70 C | <= 3 | S | 0.201 | 0.204 | 0.216 | mV |
+| | | E | 0.201 | 0.204 | 0.217 | mV |
+| | | M | 0.199 | 0.200 | 0.226 | mV |
+| Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 | S | 1.09 | 1.38 | 0.92 | mV |
+| | | E | 1.58 | 1.98 | 1.33 | mV |
+| Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 | S | 1.53 | 1.59 | 1.37 | mV |
+| | | E | 2.13 | 2.19 | 1.92 | mV |
+| THD, 0.8 Vpp at 10 kHz on VDD/2, VDD = 1.14 V | <= -56 | S | -70.6 | -66.4 | -73.6 | dB |
+| | | E | -70.6 | -66.4 | -73.6 | dB |
+| | | M | -69.7 | -66.3 | -72.5 | dB |
+| Quiescent supply current (limit at tt only) | <= 250 | S, E | 182 | 125 | 276 | uA |
+| Tracking error on a 100 us ramp from 0.1 V to VDD - 0.1 V | <= 10 | S | 0.60 | 0.60 | 0.54 | mV |
+| | | E | 0.62 | 0.61 | 0.55 | mV |
+| | | M | 1.04 | 0.65 | 3.56 | mV |
+| 10 mV step overshoot, both polarities, at 0.2 V, VDD/2 and VDD - 0.2 V | <= 20 | S | 1.5 | 0.003 | 5.1 | % |
+| | | E | 2.1 | 0.003 | 5.8 | % |
+| | | M | 2.2 | 0.03 | 0.10 | % |
+| Start-up time, 1 us and 100 us ramps and a forced zero-current state | <= 20 | S, E | 3.3 | 4.2 | 2.1 | us |
+| Model UGF error against the transistors, worst of 0.1 V, VDD/2, VDD - 0.1 V | <= 15 | S | 1.8 | 2.2 | 3.6 | % |
+| | | E | 2.1 | 1.7 | 4.1 | % |
+| Slew rate, slower edge of a full-range step (stretch) | >= 5 | S | 5.36 | 3.28 | 9.33 | V/us |
+| | | E | 5.36 | 3.26 | 9.21 | V/us |
+| | | M | 4.32 | 2.27 | 7.64 | V/us |
+| Open-loop DC gain (stretch) | >= 80 | E | 80.7 | 79.9 | 77.2 | dB |
+| Input-referred noise at 1 kHz, from .noise (reported) | | S, E | 193 | 193 | 198 | nV/rtHz |
+
+The schematic and extracted views agree within 1.6 deg of phase margin and 0.14 MHz of UGF. The offset sigma rises on the extraction because every extracted finger draws its own mismatch sample. The model's UGF error row compares the model with the transistors of its own view, so in the S line the model is fitted from the schematic blocks. The model reads the phase margin 8 to 9 deg high, because its first stage has one mirror pole and one fold pole where the transistors have more, so it also shows less overshoot. Its slew rate is 17 to 30% low, and its ramp tracking error is up to 3.6 mV where the transistors give 0.6 mV, because a transient keeps the small-signal values of its starting level. Use the model for the unity-gain frequency, the offset against input, the DC gain and the distortion, where it follows the transistors, and not for the phase margin, overshoot, slew or ramp tracking.
+
+At the range ends the loop gain falls to 54.6 dB at 0.1 V and 64.5 dB at VDD - 0.1 V at tt, and to 47.5 and 53.5 dB at ff_hot (extracted, run 2026-12-25-views), because the output device nearest the rail runs in triode. The offset shift still stays under 0.22 mV.
+
+## Curves
+
+The curves are generated by doc/plots.py (`make plots`) from the extracted view (run 2026-12-25-datasheet-plots).
+
+![Follower error against input at the three corners](follower_error.png)
+
+The follower error is out - in at the supply and temperature of largest shift at each corner. It peaks near 1.1 V, where the NMOS pair alone conducts and the output PMOS carries the load current, and it is lowest near 0.8 V.
+
+![Loop gain and phase at tt](loop_gain.png)
+
+![Loop gain and phase at each corner's least phase margin](loop_gain_corners.png)
+
+![Output spectrum, 0.8 Vpp at 10 kHz, tt at 1.14 V](thd_spectrum.png)
+
+![10 mV steps at 0.2 V, 0.6 V and 1.0 V, tt](step.png)
+
+## Model
+
+model/tolrailbuffer.va is a Verilog-A model compiled by OpenVAF (`make model`). It is continuous-time and uses only smooth functions. Its input stage is the sum of the two pairs' transconductances, each with its own logistic turn-off in the common mode, limited to the sum of the tail currents by tanh, with the systematic offset as a polynomial in the common mode. A share of the signal current passes a mirror pole and all of it a fold-node pole into the first-stage node (gp and gn lumped). The node has its resistance and capacitance, a Miller path of Cc in series with the nulling resistance leads from the output, and an output transconductor with its output resistance drives the pin, limited smoothly towards the rails. Small-signal values that depend on the level act only on a node's departure from a slow copy of itself (time constant tslow, 1000 s by default), so a transient keeps the values of the level it starts at. The view runs its step and slew benches with tslow = 1 us, so that each step sees its own level.
+
+model/fit.py takes every parameter at the corner and condition of the run, from the block benches on the extracted blocks and from the Miller capacitors and nulling resistors in the netlist. It never reads the row benches. model/view.py runs any bench deck on the fitted model (records/tolrailbuffer-model.toml). The long records on the model are in run 2026-12-25-model-records: the follower error on a 0.1 mV grid shows a shift of 0.14 to 0.23 mV and no step between grid points larger than 0.22 uV, and a 64-period spectrum at 1 kHz gives -77.1, -75.2 and -74.7 dB THD at tt, ss_cold and ff_hot.
+## Changes from the original design
+
+The architecture follows the low-voltage complementary folded cascode of *ECE 4430 Project 2: Design of Operational Amplifier* (Design Summary and Design Process sections), which builds Baker's rail-to-rail op amp in Baker's 50 nm teaching process at 1 V. Its blocks and their order are kept: complementary pairs, a folded-cascode summing stage with a cascode mirror, a floating current source driving a push-pull output, two Miller capacitors and a beta-multiplier reference. The table lists what changed on SG13G2 and why. The first four rows are forced by the kit's devices.
+
+| Change | Reason |
+|---|---|
+| Every device has fingers of 10 um or less, and wide devices are many fingers | The kit's PSP card leaves its valid range above about 15 um a finger: a 120 um single-finger PMOS carried 0.12 uA where twelve 10 um fingers carried 110 uA |
+| Every mirror and replica repeats its reference's finger width and length, ratios set by finger count | A strong narrow-width effect: a 1 um NMOS carries 2.7 uA/um and a 10 um one 4.6 uA/um at the same gate voltage |
+| NMOS cascodes 1 um, summing sinks 4 um and the output NMOS 0.8 um long, where the original kept its lengths near twice the minimum feature size | The NMOS intrinsic gain gm/gds is only 20 to 40 at L = 1 to 4 um and low Vds, against 100 to 300 for PMOS, and the NMOS side sets the first stage's output resistance |
+| Cascode gates from replica stacks (a cascode finger over a triode chain of the fingers it stacks on) in place of plain diodes | Plain long-L diodes let vbnc rise while the thresholds fell at ff, 70 C, and the DC gain fell to 60 dB |
+| Pairs in weak to moderate inversion on tails of 7.6 and 12.3 uA, PMOS tail larger | At 1.14 V, ss and 0 C the two pairs must still overlap, and the PMOS pair alone sets the UGF at the low end of the range |
+| Floating class-AB pair with its bulks on its own sources in separate wells | A bulk on vdd raised the stack's threshold by about 70 mV at ss_cold and put its current sink in triode |
+| Two 22.5 um cap_cmim plates a side (1.55 pF) with 9.4 kohm rppd nulling resistors | The phase margin at ff_hot needs about 1.5 pF a side, beyond the 30 um square that the kit's generator draws, and the mirror pole of the large sinks needs the nulling zero in the left half-plane |
+| Slew rate 3.3 to 9.2 V/us over the corners, where the original reports 61 V/us (Low-to-High Step Response) | The original drives its load from about 60 uA of output current. Here the Miller capacitors that the phase margin at ff_hot needs are charged by 7 to 12 uA tails, and more tail current costs phase margin (run 2026-12-25-slew) |
+
+## What is not met
+
+Every binding row of the specification is met in the extracted view at every corner. These are not:
+
+| Item | Figure | Target | Why |
+|---|---|---|---|
+| Slew rate (stretch) | 3.26 V/us at ss_cold | 5 V/us | the top of the rising edge runs on the NMOS tail alone; three attempts in run 2026-12-25-slew |
+| Open-loop DC gain (stretch) | 79.9 dB at ss_cold, 77.2 dB at ff_hot | 80 dB | the low NMOS intrinsic gain sets the first stage's output resistance |
+| Quiescent current at every corner (the project's own stretch row) | 276 uA at ff_hot | 250 uA | the output rest current spreads 0.64 to 1.60 of tt; three attempts in run 2026-12-25-corners |
+| Loop gain at the range ends (the plan's aim) | 47.5 dB at ff_hot | 66 dB | the output device nearest the rail is in triode; three attempts in run 2026-12-25-corners |
+| Core's own offset row (signoff/core.toml) | 0.22 mV, judged by hand | 1 mV | signoff cannot judge a row on a core fed by the bias schematic, so the row stands in signoff/pending |
+
+The quiescent current row of the specification holds at tt, the only corner where the specification states it.
