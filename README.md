@@ -59,7 +59,7 @@ CI runs `bash .ci/run`, which installs what the checks use and calls `make test`
 
 ## Sign-off
 
-The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the extracted blocks, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited), runs the model bench and plants the start-up faults and the half-Miller fault (once aimed at pm, once at stability). signoff/core.toml checks the drawn core's DRC and LVS, runs its own row and plants the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdict of both configurations is SIGNOFF OPEN.
+The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the extracted blocks, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited), runs the model bench and plants the start-up faults and the half-Miller fault (once aimed at pm, once at stability). signoff/core.toml checks the drawn core's DRC and LVS, runs its own row and plants the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdicts are SIGNOFF PASS for signoff/tolrailbuffer.toml and SIGNOFF OPEN for signoff/core.toml, whose one open row is a tool row (run 2026-12-25-ci). CI takes about 8 minutes on 8 cores.
 
 ## Cells and files
 
