@@ -193,13 +193,19 @@ def fit_at_corner(folder, header, netlist, supply, corner, osdi):
     return prediction
 
 
-def main():
+def corner_settings():
+    """signoff's run folder, header, netlist, supply and corner, and the compiled model."""
     folder = Path(setting("SIGNOFF_DIR"))
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     supply, corner = float(setting("SIGNOFF_VDD")), setting("SIGNOFF_CORNER")
     osdi = OSDI.resolve()
     if not osdi.is_file():
         raise BenchError(f"{OSDI}: no such file; run make model")
+    return folder, header, netlist, supply, corner, osdi
+
+
+def main():
+    folder, header, netlist, supply, corner, osdi = corner_settings()
     prediction = fit_at_corner(folder, header, netlist, supply, corner, osdi)
 
     # run the model follower and the transistor follower side by side

@@ -37,6 +37,17 @@ class FitError(Exception):
     """The block results cannot give the model; the message names the file and the column."""
 
 
+def numbers(path, number, line):
+    """The finite numbers of one data line."""
+    try:
+        values = [float(field) for field in line.split()]
+    except ValueError:
+        raise FitError(f"{path}: line {number} is not numeric: {line.strip()}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"{path}: line {number} holds a value that is not finite")
+    return values
+
+
 def read_table(path, columns, minimum=5):
     """Return {column: values} of a wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
@@ -54,13 +65,7 @@ def read_table(path, columns, minimum=5):
         fields = line.split()
         if len(fields) != len(names):
             raise FitError(f"{path}: line {number} holds {len(fields)} numbers under {len(names)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}: line {number} is not numeric: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(values)
+        rows.append(numbers(path, number, line))
     if len(rows) < minimum:
         raise FitError(f"{path}: {len(rows)} rows, at least {minimum} needed for the fit")
     table = np.array(rows)
@@ -79,13 +84,7 @@ def read_first_stage(path):
         fields = line.split()
         if len(fields) != 6:
             raise FitError(f"{path}: line {number} holds {len(fields)} numbers, expected 6 (frequency, re, frequency, im, frequency, level)")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}: line {number} is not numeric: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(values)
+        rows.append(numbers(path, number, line))
     if not rows:
         raise FitError(f"{path}: empty")
     table = np.array(rows)

@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model.bench import OSDI, BenchError, fit_at_corner, run_deck, setting
+from model.bench import BLOCKS, BenchError, corner_settings, fit_at_corner, run_deck
 
 FITS = Path("build/model/fits")
 INCLUDE = re.compile(r"^\.include\s+\.\./spice/(rropamp|tolrailbuffer)\.spice\s*$", re.MULTILINE | re.IGNORECASE)
@@ -21,9 +21,10 @@ NAMES = re.compile(r"^\s*(?:print\s+(.+)|meas\s+\w+\s+(\w+)\s.*)$", re.MULTILINE
 
 
 def fitted_wrapper(header, netlist, supply, corner, osdi):
-    """The fitted model's rropamp wrapper at this corner, fitted once per header and netlist."""
+    """The fitted model's rropamp wrapper at this corner, fitted once per header, netlist, block benches and fit code."""
     content = "".join(line for path in (header, netlist) for line in Path(path).read_text().splitlines(True) if not line.startswith("*"))
-    key = hashlib.sha256(content.encode() + osdi.read_bytes()).hexdigest()[:16]
+    sources = [Path(f"benches/{name}.sp") for name in BLOCKS] + [Path("model/fit.py"), Path("model/bench.py")]
+    key = hashlib.sha256(content.encode() + osdi.read_bytes() + b"".join(path.read_bytes() for path in sources)).hexdigest()[:16]
     folder = (FITS / key).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -83,12 +84,7 @@ def main(argv):
     parser.add_argument("--tslow", type=float, help="time constant of the model's level tracking, in s")
     arguments = parser.parse_args(argv)
 
-    folder = Path(setting("SIGNOFF_DIR"))
-    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
-    supply, corner = float(setting("SIGNOFF_VDD")), setting("SIGNOFF_CORNER")
-    osdi = OSDI.resolve()
-    if not osdi.is_file():
-        raise BenchError(f"{OSDI}: no such file; run make model")
+    folder, header, netlist, supply, corner, osdi = corner_settings()
     deck = Path(arguments.deck)
     if not deck.is_file():
         raise BenchError(f"{deck}: no such deck")
