@@ -122,7 +122,7 @@ model/tolrailbuffer.va is a Verilog-A model compiled by OpenVAF (`make model`). 
 model/fit.py takes every parameter at the corner and condition of the run, from the block benches on the extracted blocks and from the Miller capacitors and nulling resistors in the netlist. It never reads the row benches. model/view.py runs any bench deck on the fitted model (records/tolrailbuffer-model.toml). The long records on the model are in run 2026-12-25-model-records: the follower error on a 0.1 mV grid shows a shift of 0.14 to 0.23 mV and no step between grid points larger than 0.22 uV, and a 64-period spectrum at 1 kHz gives -77.1, -75.2 and -74.7 dB THD at tt, ss_cold and ff_hot.
 ## Changes from the original design
 
-The architecture follows the low-voltage complementary folded cascode of *ECE 4430 Project 2: Design of Operational Amplifier* (Design Summary and Design Process sections), which builds Baker's rail-to-rail op amp in Baker's 50 nm teaching process at 1 V. Its blocks and their order are kept: complementary pairs, a folded-cascode summing stage with a cascode mirror, a floating current source driving a push-pull output, two Miller capacitors and a beta-multiplier reference. The table lists what changed on SG13G2 and why. The first four rows are forced by the kit's devices.
+The architecture follows the low-voltage complementary folded cascode of *ECE 4430 Project 2: Design of Operational Amplifier* (Design Summary and Design Process sections), which builds Baker's rail-to-rail op amp in Baker's 50 nm teaching process at 1 V. Its blocks and their order are kept: complementary pairs, a folded-cascode summing stage with a cascode mirror, a floating current source driving a push-pull output, two Miller capacitors and a beta-multiplier reference. The table lists what changed on SG13G2 and why. The first four rows are forced by the kit's devices. Their device figures come from schematic sizing runs that were not recorded (doc/design_notes.md has each case).
 
 | Change | Reason |
 |---|---|
