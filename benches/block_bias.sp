@@ -4,7 +4,7 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 
 * bias alone: its lines drive only gates, so they are left open
-xbias vdd 0 vbn vbnc vbp vbpc bias
+xbias vdd 0 vdd vbn vbnc vbp vbpc enb enp bias
 
 * bias stays a schematic, so its reference diode can be probed
 .save v(vdd) v(vbn) v(vbnc) v(vbp) v(vbpc) v(xbias.nr) i(vdd) @n.xbias.xm1.nsg13_lv_nmos[ids]

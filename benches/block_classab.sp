@@ -8,12 +8,13 @@ rsource cm inp 1k
 * cells as in rropamp, with 0 V sources in the output stage's supply, output and gate ports
 * vsupply reads the current into its vdd port, vout feeds current into its out port
 * vgp and vgn drive their current into the summing side, so -i(vgp) enters classab
-xbias vdd 0 vbn vbnc vbp vbpc bias
+xbias vdd 0 vdd vbn vbnc vbp vbpc biasenb biasenp bias
 xpairs inp inn vbn vbp nd1 nd2 pd1 pd2 vdd 0 inpairs
 xsum nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb sumgp sumgn vdd 0 summing
 vgp gp sumgp dc 0 ac 0
 vgn gn sumgn dc 0 ac 0
-xab lt lb gp gn stageout vbn vbp stagevdd 0 classab
+* enable phases held at their running levels, so the stage's clamps stay off
+xab lt lb gp gn stageout vbn vbp 0 vdd stagevdd 0 classab
 vsupply vdd stagevdd 0
 vout out stageout dc 0 ac 1
 

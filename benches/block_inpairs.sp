@@ -8,14 +8,14 @@ rsource sig inp 1k
 
 * cells as in rropamp, with a 0 V source in each fold port
 * vnd1 and vnd2 read the NMOS drain currents, vpd1 and vpd2 the PMOS drain currents
-xbias vdd 0 vbn vbnc vbp vbpc bias
+xbias vdd 0 vdd vbn vbnc vbp vbpc enb enp bias
 xpairs inp inn vbn vbp pairnd1 pairnd2 pairpd1 pairpd2 vdd 0 inpairs
 vnd1 nd1 pairnd1 0
 vnd2 nd2 pairnd2 0
 vpd1 pairpd1 pd1 0
 vpd2 pairpd2 pd2 0
 xsum nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn vdd 0 summing
-xab lt lb gp gn out vbn vbp vdd 0 classab
+xab lt lb gp gn out vbn vbp enb enp vdd 0 classab
 
 * the DC loop closes through lfb and cfb grounds inn for AC, so out rests at the common mode
 lfb out inn 1e9

@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 pwl(0 {mid} 10u {mid} 12u {low} 20u {low} {20u+edge} {high} 30u {high} {30u+edge} {low}
 + 40u {low} 42u {mid-0.05} 50u {mid-0.05} {50u+edge} {mid+0.05} 55u {mid+0.05} {55u+edge} {mid-0.05} 60u {mid-0.05})
 rsource src in 1k
-xdut in out vdd 0 tolrailbuffer
+xdut in out vdd vdd 0 tolrailbuffer
 
 * load
 rload out mid 20k

@@ -4,8 +4,8 @@
 vdd vdd 0 {vdd}
 vsrc src 0 {vdd/2}
 rsource src in 1k
-xbias vdd 0 vbn vbnc vbp vbpc bias
-xcore in out out vbn vbnc vbp vbpc vdd 0 core
+xbias vdd 0 vdd vbn vbnc vbp vbpc enb enp bias
+xcore in out out vbn vbnc vbp vbpc enb enp vdd 0 core
 
 * load
 rload out mid 20k

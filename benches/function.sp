@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vsrc src 0 pwl(0 0.1 10u 0.1 110u {vdd-0.1} 210u 0.1 215u 0.1)
 rsource src in 1k
-xdut in out vdd 0 tolrailbuffer
+xdut in out vdd vdd 0 tolrailbuffer
 
 * load
 rload out mid 20k

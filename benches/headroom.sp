@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vsrc src 0 {vdd/2}
 rsource src in 1k
-xdut in out vdd 0 tolrailbuffer
+xdut in out vdd vdd 0 tolrailbuffer
 
 * load
 rload out mid 20k

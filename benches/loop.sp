@@ -8,7 +8,7 @@ vsrc src 0 {vdd/2}
 rsource src inp 1k
 
 * loop opened by a series source between out and inn: T = -v(out)/v(inn)
-xamp inp inn out vdd 0 rropamp
+xamp inp inn out vdd vdd 0 rropamp
 vbreak inn out dc 0 ac 1
 
 * load

@@ -9,7 +9,7 @@ vsig sig cm dc 0 ac 1
 rsource sig inp 1k
 
 * the DC loop closes through lfb, so out rests at vdd/2; cfb grounds inn for AC
-xamp inp inn out vdd 0 rropamp
+xamp inp inn out vdd vdd 0 rropamp
 lfb out inn 1e9
 cfb inn 0 1
 

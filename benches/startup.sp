@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 {force*vdd} {ramp} {vdd})
 * input away from VDD/2, where the load alone would rest
 vsrc src 0 0.3
 rsource src in 1k
-xdut in out vdd 0 tolrailbuffer
+xdut in out vdd vdd 0 tolrailbuffer
 
 * load returned to VDD/2 by a divider that follows the supply
 rload1 out vdd 40k

@@ -9,7 +9,7 @@ vsrc src 0 pwl(0 {low} 10u {low} {10u+edge} {low+0.01} 13u {low+0.01} {13u+edge}
 + 16u {low} 18u {mid} 28u {mid} {28u+edge} {mid+0.01} 31u {mid+0.01} {31u+edge} {mid}
 + 34u {mid} 36u {high} 46u {high} {46u+edge} {high+0.01} 49u {high+0.01} {49u+edge} {high} 52u {high})
 rsource src in 1k
-xdut in out vdd 0 tolrailbuffer
+xdut in out vdd vdd 0 tolrailbuffer
 
 * load
 rload out mid 20k

@@ -139,7 +139,7 @@ def follower_deck(title, includes, levels, data):
         f"* model: follower loop gain of {title}, broken at the inverting input\n"
         + "".join(f".include {path}\n" for path in includes)
         + "vdd vdd 0 {vdd}\nvsrc src 0 {vdd/2}\nrsource src inp 1k\n"
-        "xamp inp inn out vdd 0 rropamp\nvbreak inn out dc 0 ac 1\n"
+        "xamp inp inn out vdd vdd 0 rropamp\nvbreak inn out dc 0 ac 1\n"
         "rload out mid 20k\nvmid mid 0 {vdd/2}\ncload out 0 10p\n"
         ".options method=gear reltol=1e-5\n"
         f".control\nset num_threads=1\nset appendwrite\nshell rm -f {data}\n{sweep}.endc\n.end\n"

@@ -377,8 +377,8 @@ def write_wrapper(path, parameters, osdi, title):
     path.write_text(
         f"* rropamp: the fitted Verilog-A model ({title})\n\n"
         f".control\npre_osdi {osdi}\n.endc\n\n"
-        ".subckt rropamp inp inn out vdd vss\n"
-        "nbuffer inp inn out vdd vss tolrailbuffer_fitted\n"
+        ".subckt rropamp inp inn out en vdd vss\n"
+        "nbuffer inp inn out en vdd vss tolrailbuffer_fitted\n"
         f".model tolrailbuffer_fitted tolrailbuffer\n{cards}\n"
         ".ends rropamp\n"
     )

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module tolrailbuffer(inp, inn, out, vdd, vss);
-  inout inp, inn, out, vdd, vss;
-  electrical inp, inn, out, vdd, vss;
+module tolrailbuffer(inp, inn, out, en, vdd, vss);
+  inout inp, inn, out, en, vdd, vss;
+  electrical inp, inn, out, en, vdd, vss;
   electrical n1, nz, mirror, fold, n1_slow, out_slow;
 
   // fitted range of common mode and output level
@@ -151,6 +151,9 @@ module tolrailbuffer(inp, inn, out, vdd, vss);
   parameter real current_floor = 1e-7 from (0:inf);
   parameter real tslow = 1e3 from (0:inf);
 
+  // enable threshold's width, V
+  parameter real enable_width = 0.02 from (0:inf);
+
   // node scale of the first stage's internal current nodes
   parameter real rscale = 1e3 from (0:inf);
 
@@ -205,9 +208,12 @@ module tolrailbuffer(inp, inn, out, vdd, vss);
 
   real vcm, vid, x_cm, x_level, level, width;
   real gm_n, gm_p, is_n, is_p, gm, is, gain, share, mirror_pole, fold_pole, vos, i1;
-  real g1, c1, gm2, g2, v1, v1_slow, rest, i_out, i_sink, i_source;
+  real g1, c1, gm2, g2, v1, v1_slow, rest, i_out, i_sink, i_source, enabled;
 
   analog begin
+    // enable as a smooth gate at half the supply, on the input stage and the output
+    enabled = logistic((V(en, vss) - 0.5 * V(vdd, vss)) / enable_width);
+
     vid = V(inp, inn);
     vcm = 0.5 * (V(inp, vss) + V(inn, vss));
     level = V(out_slow, vss);
@@ -226,7 +232,7 @@ module tolrailbuffer(inp, inn, out, vdd, vss);
 
     // input stage, limited to the tail currents
     vos = poly(x_cm, vos_c0, vos_c1, vos_c2, vos_c3, vos_c4, vos_c5, vos_c6, vos_c7, vos_c8);
-    i1 = is * tanh(gm * (vid - vos) / is);
+    i1 = enabled * is * tanh(gm * (vid - vos) / is);
 
     // the mirror's share through its pole, then all of it through the fold nodes' pole
     share = poly(x_cm, share_c0, share_c1, share_c2, share_c3, share_c4, share_c5, share_c6, share_c7, share_c8);
@@ -264,9 +270,9 @@ module tolrailbuffer(inp, inn, out, vdd, vss);
     i_sink = 0.5 * (i_out + sqrt(i_out * i_out + current_floor * current_floor));
     i_source = i_sink - i_out;
 
-    // swing limited by the output device at full drive
-    I(out, vss) <+ smoothmin(i_sink, V(out, vss) / ron_low, current_floor);
-    I(vdd, out) <+ smoothmin(i_source, V(vdd, out) / ron_high, current_floor);
+    // swing limited by the output device at full drive; out released when disabled
+    I(out, vss) <+ enabled * smoothmin(i_sink, V(out, vss) / ron_low, current_floor);
+    I(vdd, out) <+ enabled * smoothmin(i_source, V(vdd, out) / ron_high, current_floor);
 
     // slow copies of n1 and out
     I(n1_slow, vss) <+ V(n1_slow, n1);

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vsrc src 0 sin({vdd/2} 0.4 1k)
 rsource src in 1k
-xdut in out vdd 0 tolrailbuffer
+xdut in out vdd vdd 0 tolrailbuffer
 
 * load
 rload out mid 20k

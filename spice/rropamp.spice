@@ -1,10 +1,10 @@
 * rropamp: rail-to-rail op amp, four leaf cells joined
 
-.subckt rropamp inp inn out vdd vss
-xbias vdd vss vbn vbnc vbp vbpc bias
+.subckt rropamp inp inn out en vdd vss
+xbias vdd vss en vbn vbnc vbp vbpc enb enp bias
 xpairs inp inn vbn vbp nd1 nd2 pd1 pd2 vdd vss inpairs
 xsum nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn vdd vss summing
-xab lt lb gp gn out vbn vbp vdd vss classab
+xab lt lb gp gn out vbn vbp enb enp vdd vss classab
 
 * joining wires of the drawn core, beyond the blocks' own extraction (run 2026-12-25-core-wiring)
 xcw_nd1 nd1 vss cparasitic C=3.51f

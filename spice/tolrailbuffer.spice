@@ -2,6 +2,6 @@
 
 .include rropamp.spice
 
-.subckt tolrailbuffer in out vdd vss
-xamp in out out vdd vss rropamp
+.subckt tolrailbuffer in out en vdd vss
+xamp in out out en vdd vss rropamp
 .ends tolrailbuffer

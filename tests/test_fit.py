@@ -113,7 +113,7 @@ def test_wrapper_sets_only_the_models_parameters(case):
     wrapper = (case / "model_rropamp.spice").read_text()
     written = re.findall(r"^\+ (\w+)=", wrapper, re.MULTILINE)
     assert written and set(written) <= declared
-    assert ".subckt rropamp inp inn out vdd vss" in wrapper
+    assert ".subckt rropamp inp inn out en vdd vss" in wrapper
     assert "pre_osdi" in wrapper
     saved = json.loads((case / "model_params.json").read_text())
     assert saved["prediction"]["p1_hz"] > 0

@@ -7,7 +7,7 @@ DECK = """* slew: full-range steps
 
 .include ../spice/tolrailbuffer.spice
 
-xdut in out vdd 0 tolrailbuffer
+xdut in out vdd vdd 0 tolrailbuffer
 .save v(src) v(out) v(xdut.xamp.nd2)
 .control
 meas tran rise_time trig v(out) val=0.2 rise=1 targ v(out) val=0.8 rise=1
@@ -18,8 +18,8 @@ print slew_vus fold_top_v
 
 WRAPPER = """* rropamp: the fitted Verilog-A model (tt)
 
-.subckt rropamp inp inn out vdd vss
-nbuffer inp inn out vdd vss tolrailbuffer_fitted
+.subckt rropamp inp inn out en vdd vss
+nbuffer inp inn out en vdd vss tolrailbuffer_fitted
 .model tolrailbuffer_fitted tolrailbuffer
 + gm_n_amplitude=7.6e-05
 + tslow=1000

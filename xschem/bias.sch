@@ -16,6 +16,9 @@ C {iopin.sym} -380 -370 0 0 {name=p3 lab=vbn}
 C {iopin.sym} -380 -340 0 0 {name=p4 lab=vbnc}
 C {iopin.sym} -380 -310 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -380 -280 0 0 {name=p6 lab=vbpc}
+C {iopin.sym} -380 -250 0 0 {name=p135 lab=en}
+C {iopin.sym} -380 -220 0 0 {name=p136 lab=enb}
+C {iopin.sym} -380 -190 0 0 {name=p137 lab=enp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=p7 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=p8 lab=pb}
@@ -230,3 +233,24 @@ C {lab_pin.sym} 900 1220 0 0 {name=p133 lab=prep2}
 C {lab_pin.sym} 900 1280 0 0 {name=p134 lab=vss}
 T {core nets 1 to 5 fF (short, inside the cell)
 outputs 15 to 30 fF (routes to two or three blocks)} 1500 1080 0 0 0.2 0.2 {}
+T {Enable inverters} 2200 -530 0 0 0.45 0.45 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MI1P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -430 0 1 {name=p138 lab=vdd}
+C {lab_pin.sym} 2220 -400 0 0 {name=p139 lab=en}
+C {lab_pin.sym} 2260 -370 0 1 {name=p140 lab=enb}
+C {lab_pin.sym} 2260 -400 0 1 {name=p141 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -250 0 0 {name=MI1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -280 0 1 {name=p142 lab=enb}
+C {lab_pin.sym} 2220 -250 0 0 {name=p143 lab=en}
+C {lab_pin.sym} 2260 -220 0 1 {name=p144 lab=vss}
+C {lab_pin.sym} 2260 -250 0 1 {name=p145 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -400 0 0 {name=MI2P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -430 0 1 {name=p146 lab=vdd}
+C {lab_pin.sym} 2620 -400 0 0 {name=p147 lab=enb}
+C {lab_pin.sym} 2660 -370 0 1 {name=p148 lab=enp}
+C {lab_pin.sym} 2660 -400 0 1 {name=p149 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -250 0 0 {name=MI2N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 -280 0 1 {name=p150 lab=enp}
+C {lab_pin.sym} 2620 -250 0 0 {name=p151 lab=enb}
+C {lab_pin.sym} 2660 -220 0 1 {name=p152 lab=vss}
+C {lab_pin.sym} 2660 -250 0 1 {name=p153 lab=vss}

@@ -14,6 +14,8 @@ C {iopin.sym} -300 180 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=vbp}
 C {iopin.sym} -300 240 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 270 0 0 {name=p9 lab=vss}
+C {iopin.sym} -300 300 0 0 {name=p10 lab=enb}
+C {iopin.sym} -300 330 0 0 {name=p11 lab=enp}
 T {p translinear stack} 0 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=msp1 w=5u l=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l1 lab=sp1}
