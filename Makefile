@@ -1,12 +1,12 @@
 # tolrailbuffer
 
 CELLS := bias inpairs summing classab
-BENCHES := openloop loop follower_dc offset_mc thd supply function step slew startup noise
+BENCHES := openloop loop follower_dc offset_mc thd supply function step slew startup noise sleep wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch plots views model-records clean
+.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch sigma plots views model-records clean
 
 all: results
 
@@ -121,6 +121,21 @@ mismatch: netlist
 	done > $(RECORD_RUN)/mismatch.txt
 	@echo "mismatch: wrote $(RECORD_RUN)/mismatch.txt"
 
+# offset sigma at 100 mismatch samples, on the schematic and on the extracted blocks, at tt
+SIGMA_RUN ?= runs/2026-12-25-sigma
+
+sigma: netlist layout
+	@mkdir -p $(SIGMA_RUN)
+	@for view in schematic extracted; do \
+	  flag=; [ $$view = schematic ] && flag=--schematic; \
+	  echo "sigma: offset_mc, 100 samples, $$view"; \
+	  signoff sim -j 2 signoff/tolrailbuffer.toml offset_mc --corner tt --samples 100 $$flag --out build/sigma/$$view > $(SIGMA_RUN)/offset_mc-$$view.txt 2>&1 \
+	    || { cat $(SIGMA_RUN)/offset_mc-$$view.txt; exit 1; }; \
+	  cp build/sigma/$$view/spec/table.md $(SIGMA_RUN)/offset_mc-$$view.md; \
+	  cp build/sigma/$$view/spec/values.csv $(SIGMA_RUN)/offset_mc-$$view.csv; \
+	done
+	@echo "sigma: wrote $(SIGMA_RUN)"
+
 # datasheet plots from the extracted blocks at the three corners; the printed figures go to PLOTS_RUN
 PLOTS_RUN ?= runs/2026-12-25-datasheet-plots
 PLOTS_DIR := build/plots
@@ -153,7 +168,7 @@ plots: netlist layout
 # every row's bench at the three corners in each view: schematic, extracted blocks, fitted model
 VIEWS_RUN ?= runs/2026-12-25-views
 VIEW_BENCHES := $(BENCHES) model
-MODEL_BENCHES := openloop loop follower_dc thd function step slew model
+MODEL_BENCHES := openloop loop follower_dc thd function step slew sleep model
 CORNERS := tt ss_cold ff_hot
 
 views: netlist layout model

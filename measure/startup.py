@@ -30,6 +30,16 @@ def start_time(time, supply, output, source, reference, startup, running_referen
 
     # find the last moment anything was off
     running = (np.abs(output - source) <= BAND) & (np.abs(reference - running_reference) <= REFERENCE_TOLERANCE * running_reference) & (np.abs(startup) <= STARTUP_SHARE * running_current)
+    return last_exit(time, running, event)
+
+
+def last_exit(time, running, event):
+    """Seconds from event to the first sample after the last one that was not running, and whether the run ended running.
+
+    A run that ends not running gives the whole time after the event, and False; a circuit
+    that was running before the event gives 0.
+    """
+    time, running = np.asarray(time, float), np.asarray(running, bool)
     if not running[-1]:
         return time[-1] - event, False
     off = np.nonzero(~running)[0]
@@ -39,8 +49,8 @@ def start_time(time, supply, output, source, reference, startup, running_referen
     return max(0.0, time[last + 1] - event), True
 
 
-def read_running(path):
-    """The running reference voltage and current, 'name = value' lines written by the deck."""
+def read_running(path, names=("vref", "iref")):
+    """The running values that the deck wrote as 'name = value' lines, in the order of names."""
     values = {}
     try:
         lines = open(path).read().split("\n")
@@ -52,9 +62,9 @@ def read_running(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise MeasureError(f"{path}: cannot read the line {line!r}") from None
-    if set(values) != {"vref", "iref"}:
-        raise MeasureError(f"{path}: expected vref and iref, found {sorted(values)}")
-    return values["vref"], values["iref"]
+    if set(values) != set(names):
+        raise MeasureError(f"{path}: expected {' and '.join(names)}, found {sorted(values)}")
+    return tuple(values[name] for name in names)
 
 
 def main(argv):
