@@ -34,7 +34,7 @@ C {lab_pin.sym} 520 -400 0 1 {name=p14 lab=vdd}
 T {1:1 with M3, closes the loop
 Vsd 0.95 V against 0.40 V costs 2% (gm/gds 610)} 610 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2 l=2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=p15 lab=pb}
+C {lab_pin.sym} 20 -230 0 1 {name=p15 lab=m2d}
 C {lab_pin.sym} -20 -200 0 0 {name=p16 lab=nb1}
 C {lab_pin.sym} 20 -170 0 1 {name=p17 lab=nr}
 C {lab_pin.sym} 20 -200 0 1 {name=p18 lab=vss}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=p24 lab=vss}
 T {36 kohm on rppd (low TC) sets 2.3 uA from dVgs
 w 1u keeps the edge term under 1%; corners move it 10%} 110 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MS4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -430 0 1 {name=p25 lab=vdd}
+C {lab_pin.sym} 1120 -430 0 1 {name=p25 lab=sh}
 C {lab_pin.sym} 1080 -400 0 0 {name=p26 lab=ms}
 C {lab_pin.sym} 1120 -370 0 1 {name=p27 lab=ms}
 C {lab_pin.sym} 1120 -400 0 1 {name=p28 lab=vdd}
@@ -234,23 +234,105 @@ C {lab_pin.sym} 900 1280 0 0 {name=p134 lab=vss}
 T {core nets 1 to 5 fF (short, inside the cell)
 outputs 15 to 30 fF (routes to two or three blocks)} 1500 1080 0 0 0.2 0.2 {}
 T {Enable inverters} 2200 -530 0 0 0.45 0.45 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MI1P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MI1P l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -430 0 1 {name=p138 lab=vdd}
 C {lab_pin.sym} 2220 -400 0 0 {name=p139 lab=en}
 C {lab_pin.sym} 2260 -370 0 1 {name=p140 lab=enb}
 C {lab_pin.sym} 2260 -400 0 1 {name=p141 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -250 0 0 {name=MI1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -250 0 0 {name=MI1N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -280 0 1 {name=p142 lab=enb}
 C {lab_pin.sym} 2220 -250 0 0 {name=p143 lab=en}
 C {lab_pin.sym} 2260 -220 0 1 {name=p144 lab=vss}
 C {lab_pin.sym} 2260 -250 0 1 {name=p145 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -400 0 0 {name=MI2P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -430 0 1 {name=p146 lab=vdd}
-C {lab_pin.sym} 2620 -400 0 0 {name=p147 lab=enb}
-C {lab_pin.sym} 2660 -370 0 1 {name=p148 lab=enp}
-C {lab_pin.sym} 2660 -400 0 1 {name=p149 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -250 0 0 {name=MI2N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 -280 0 1 {name=p150 lab=enp}
-C {lab_pin.sym} 2620 -250 0 0 {name=p151 lab=enb}
-C {lab_pin.sym} 2660 -220 0 1 {name=p152 lab=vss}
-C {lab_pin.sym} 2660 -250 0 1 {name=p153 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -400 0 0 {name=MI2P l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 -430 0 1 {name=p146 lab=vdd}
+C {lab_pin.sym} 3020 -400 0 0 {name=p147 lab=enb}
+C {lab_pin.sym} 3060 -370 0 1 {name=p148 lab=enp}
+C {lab_pin.sym} 3060 -400 0 1 {name=p149 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -250 0 0 {name=MI2N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 -280 0 1 {name=p150 lab=enp}
+C {lab_pin.sym} 3020 -250 0 0 {name=p151 lab=enb}
+C {lab_pin.sym} 3060 -220 0 1 {name=p152 lab=vss}
+C {lab_pin.sym} 3060 -250 0 1 {name=p153 lab=vss}
+T {en from the hub: 6:1 in W at one L puts the threshold at
+0.59, 0.55 and 0.66 V at tt, ss_cold and ff_hot, near VDD/2} 2350 -440 0 0 0.2 0.2 {}
+T {L 1u: 4 nA off at ff 70 C while en is low
+enb edge 7 ns into 0.4 pF of classab clamps} 2350 -290 0 0 0.2 0.2 {}
+T {as MI1P: enp follows enb 6 to 8 ns later} 3150 -440 0 0 0.2 0.2 {}
+T {as MI1N; on while en is low, 0.5 um2 of gate on enb} 3150 -290 0 0 0.2 0.2 {}
+T {Power-down} 2200 50 0 0 0.45 0.45 {}
+T {every clamp and header takes enb or enp, never en,
+so all let go at MI1's threshold on a slow en edge} 2200 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 150 0 0 {name=MH1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 120 0 1 {name=p154 lab=pb}
+C {lab_pin.sym} 2220 150 0 0 {name=p155 lab=enb}
+C {lab_pin.sym} 2260 180 0 1 {name=p156 lab=m2d}
+C {lab_pin.sym} 2260 150 0 1 {name=p157 lab=pb}
+T {M2's header: with pb clamped, M2 alone leaks 0.30 uA at ff 70 C
+off, 2 nA; on, it drops 2 mV (iref -0.08% at most); bulk on pb} 2350 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 300 0 0 {name=MH2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 270 0 1 {name=p158 lab=vdd}
+C {lab_pin.sym} 2220 300 0 0 {name=p159 lab=enb}
+C {lab_pin.sym} 2260 330 0 1 {name=p160 lab=sh}
+C {lab_pin.sym} 2260 300 0 1 {name=p161 lab=vdd}
+T {pull-up's header: cuts the 3 to 24 nA that would flow
+into MC3 while en is low} 2350 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 450 0 0 {name=MC1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 420 0 1 {name=p162 lab=vdd}
+C {lab_pin.sym} 2220 450 0 0 {name=p163 lab=enp}
+C {lab_pin.sym} 2260 480 0 1 {name=p164 lab=pb}
+C {lab_pin.sym} 2260 450 0 1 {name=p165 lab=vdd}
+T {pb to vdd: M3, M4 and M5 off
+carries the MH1 and MS1 leakage, 6 nA at ff 70 C} 2350 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 0 {name=MC6 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 570 0 1 {name=p166 lab=vdd}
+C {lab_pin.sym} 2220 600 0 0 {name=p167 lab=enp}
+C {lab_pin.sym} 2260 630 0 1 {name=p168 lab=vbp}
+C {lab_pin.sym} 2260 600 0 1 {name=p169 lab=vdd}
+T {vbp to vdd: fold sources off
+carries M7 off, 50 nA at ff 70 C, within the budget} 2350 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 750 0 0 {name=MC7 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 720 0 1 {name=p170 lab=vdd}
+C {lab_pin.sym} 2220 750 0 0 {name=p171 lab=enp}
+C {lab_pin.sym} 2260 780 0 1 {name=p172 lab=vbpc}
+C {lab_pin.sym} 2260 750 0 1 {name=p173 lab=vdd}
+T {vbpc to vdd: PMOS cascodes off
+carries M9 off, 50 nA at ff 70 C, within the budget} 2350 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 150 0 0 {name=MC2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 120 0 1 {name=p174 lab=nb1}
+C {lab_pin.sym} 2920 150 0 0 {name=p175 lab=enb}
+C {lab_pin.sym} 2960 180 0 1 {name=p176 lab=vss}
+C {lab_pin.sym} 2960 150 0 1 {name=p177 lab=vss}
+T {nb1 to vss: M1, M2 and MS3 off, MS2 on
+0.3 um2 as every NMOS clamp: an on gate leaks 5 nA/um2 at ff 70 C} 3050 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 300 0 0 {name=MC3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 270 0 1 {name=p178 lab=su}
+C {lab_pin.sym} 2920 300 0 0 {name=p179 lab=enb}
+C {lab_pin.sym} 2960 330 0 1 {name=p180 lab=vss}
+C {lab_pin.sym} 2960 300 0 1 {name=p181 lab=vss}
+T {su to vss: MS1 off, so it never pulls pb against MC1} 3050 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 450 0 0 {name=MC4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 420 0 1 {name=p182 lab=vbn}
+C {lab_pin.sym} 2920 450 0 0 {name=p183 lab=enb}
+C {lab_pin.sym} 2960 480 0 1 {name=p184 lab=vss}
+C {lab_pin.sym} 2960 450 0 1 {name=p185 lab=vss}
+T {vbn to vss: tails and stack sinks off
+off, 2 nA out of the vbn diode at ff 70 C (vbn -0.02%)} 3050 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 600 0 0 {name=MC5 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 570 0 1 {name=p186 lab=vbnc}
+C {lab_pin.sym} 2920 600 0 0 {name=p187 lab=enb}
+C {lab_pin.sym} 2960 630 0 1 {name=p188 lab=vss}
+C {lab_pin.sym} 2960 600 0 1 {name=p189 lab=vss}
+T {vbnc to vss: NMOS cascodes off} 3050 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 1250 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1050 1220 0 0 {name=p190 lab=m2d}
+C {lab_pin.sym} 1050 1280 0 0 {name=p191 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1250 0 0 {name=C19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 1220 0 0 {name=p192 lab=sh}
+C {lab_pin.sym} 1200 1280 0 0 {name=p193 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 1250 0 0 {name=C20 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1350 1220 0 0 {name=p194 lab=enb}
+C {lab_pin.sym} 1350 1280 0 0 {name=p195 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1250 0 0 {name=C21 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 1220 0 0 {name=p196 lab=enp}
+C {lab_pin.sym} 1500 1280 0 0 {name=p197 lab=vss}

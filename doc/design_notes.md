@@ -117,3 +117,19 @@ The slower full-range edge rises at about 4 V/us while both pairs conduct and at
 ## Bottom-plate tab left behind by smaller capacitors
 
 The first build of the half-Miller fault drew the capacitors at 15.91 um but left the cz1 tab at its old height, under the lower row of plates. The extraction then showed rz1 on one net and both cc1 plates on another, so the fault opened one Miller path rather than halving it. layout/classab.tcl now stretches each tab vertically until it lands at least 1 um inside its row's bottom plate. At the drawn size the tabs already do, and the GDS is unchanged (KLayout LayoutDiff). With the fault the core passes LVS against the halved schematic.
+
+## The pb clamp fed the reference's wide device
+
+With pb clamped to vdd and nb1 to vss, M2 (64u/2u) was the only off device between vdd and the reference resistor, and it leaked 0.30 uA at ff_hot and 22 nA at tt. That alone is the bias cell's whole power-down share at ff_hot. M2's drain now reaches pb through MH1, a 16u/0.5u PMOS gated by enb with its bulk on pb, so the path ends at an off PMOS and leaks 2.0 nA at ff_hot. With en high MH1 drops 1.9 to 2.3 mV, which lowers iref by at most 0.08%. Its bulk sits on pb, because at ss_cold pb is only 0.69 V and body effect would raise the drop from 2.3 to 3.4 mV with the bulk on vdd. Run 2026-12-25-power-down, schematic.
+
+## The start-up pull-up ran into its own clamp
+
+The su clamp holds MS1 off in power-down, but with nb1 clamped low MS2 conducts, and the pull-up then fed 9.9 nA at tt and 24 nA at ff_hot from vdd into the clamp. MH2, a 0.5u/1u PMOS on enb, now heads the pull-up and leaves 0.06 nA at ff_hot. With en high it adds nothing measurable, and the pull-up still carries 0.44% of the reference at ff_hot. Run 2026-12-25-power-down, schematic.
+
+## Clamp gates leak through the oxide
+
+With the first clamps (NMOS 0.5u/2u) and the first inverters, MI1P carried 24 nA at ff_hot with en low, of which the off MI1N passed only 4 nA. The rest was gate current. At ff, 70 C with 1.32 V on the gate, the kit's PSP card gives about 5 nA for each um2 of an on NMOS gate, and the NMOS clamps and MI2N sit on enb, which is high in power-down. The NMOS clamps are now 0.3u/1u, and the gate current falls to 9.8 nA at ff_hot. Classab's NMOS clamps on enb draw the same current for each um2 through MI1P. Run 2026-12-25-power-down, schematic.
+
+## Enable threshold under VDD/2
+
+The first inverters (PMOS 1u/0.5u over NMOS 0.5u/0.5u) switched at 0.52 V at tt and 0.51 V at ss_cold, 80 and 60 mV under VDD/2, so a slow en edge released the clamps early in its ramp. A PMOS of 3u/1u over an NMOS of 0.5u/1u puts the threshold at 0.59, 0.55 and 0.66 V at tt, ss_cold and ff_hot (VDD/2 is 0.60, 0.57 and 0.66 V). The phases still settle within 16 ns with 0.4 pF of classab's clamp gates on each. Run 2026-12-25-power-down, schematic.
