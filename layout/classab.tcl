@@ -149,6 +149,14 @@ proc classab_well {inst x y} {
     classab_drop $x $ring $y 0.3
 }
 
+# metal2 from a diffusion column to a guard ring side, with a via1 on the ring
+proc classab_to_ring {inst x side} {
+    set ring [classab_ring $inst $side]
+    set y [expr {$side eq "top" ? $ring + 0.05 : $ring - 0.05}]
+    classab_contact $x $y
+    classab_run $x [classab_middle $inst] $y 0.3
+}
+
 proc draw_classab {} {
     load classab
     set height 51.0
@@ -264,8 +272,20 @@ proc draw_classab {} {
         via via2 $x $vbn
     }
     classab_line $vbn [concat [classab_fingers mspi] $vbn_x]
+
+    # place the cut switch left of the sink, its vabp column under the vabp riser
+    # The gate contact sits on the top bar, between the two columns' drops, and rises to the enp line.
     set vabp_x [expr {$left - 2.5}]
-    classab_line $sn1 [concat $vabp_x [classab_even $columns]]
+    classab_mos mcut_spi sg13_lv_nmos 0 2.3 3 0.8 1
+    classab_move mcut_spi [expr {[classab_edge mcut_spi left] + $vabp_x - [lindex [classab_columns mcut_spi] end]}] 2.3
+    classab_tie mcut_spi bottom 1.0 [classab_ring_xs mcut_spi 2]
+    set spd_x [lindex [classab_columns mcut_spi] 0]
+    classab_drop $spd_x [classab_middle mcut_spi] $sn1
+    classab_line $sn1 [concat $spd_x [classab_even $columns]]
+    set enp_low [expr {$vabn + 1.4}]
+    set cut_gate [lindex [classab_fingers mcut_spi] 0]
+    classab_contact $cut_gate [classab_bar mcut_spi top]
+    classab_drop $cut_gate [classab_bar mcut_spi top] $enp_low
 
     # wire the NMOS replica: drain and gate to vabn, source to sn1
     set columns [classab_columns msn2]
@@ -335,9 +355,8 @@ proc draw_classab {} {
     classab_drop [classab_fingers msni] [classab_bar msni bottom] $vbp 0.3
     classab_line $vbp [concat [classab_fingers msni] $vbp_x]
 
-    # join vabp between the sink below and the gates above
-    via via2 $vabp_x $sn1
-    classab_drop $vabp_x $sn1 $vabp
+    # join vabp between the cut switch below and the gates above
+    classab_drop $vabp_x [classab_middle mcut_spi] $vabp
 
     # pick the gp and gn risers right of the floating sources, gn on a gate finger of the NMOS half
     set clear [expr {max([classab_edge mabp right], [lindex [classab_columns mabn] end]) + 0.6}]
@@ -347,6 +366,68 @@ proc draw_classab {} {
     }
     set gp_x [expr {$gn_x - $track}]
     if {$gp_x < $clear} {error "classab: no room for the gp riser"}
+
+    # place the power-down clamps right of the gn riser, NMOS over the lower channel and PMOS under the upper one
+    # One NMOS instance holds the gn clamp, its foot and the vabn clamp on columns gn, gnfoot, vss and vabn.
+    # One PMOS instance holds the vabp and gp clamps on columns vabp, vdd and gp. The lift sits on the gnfoot column.
+    set enp_x [expr {$gn_x + 1.1}]
+    set enb_x [expr {$vbn_x + 1.2}]
+    classab_mos mclamp_n sg13_lv_nmos [expr {$gn_x + 1.4}] [expr {$vabn + 0.4}] 1 1 3
+    classab_mos mclamp_p sg13_lv_pmos [expr {$gn_x + 1.4}] 0 1 2 2
+    classab_move mclamp_p [classab_edge mclamp_p left] [expr {$vabp - 1.1 - [classab_height mclamp_p]}]
+    classab_mos mlift_gn sg13_lv_pmos 0 0 1 1 1
+    set gnfoot_x [lindex [classab_columns mclamp_n] 1]
+    classab_move mlift_gn [expr {[classab_edge mlift_gn left] + $gnfoot_x - [lindex [classab_columns mlift_gn] 0]}] \
+        [expr {[classab_edge mclamp_p bottom] - 1.4 - [classab_height mlift_gn]}]
+
+    # wire the NMOS clamps: gn up to its line, gnfoot up to the lift, vss to the ring, vabn down to its line
+    lassign [classab_columns mclamp_n] gn_col gnfoot_col vss_col vabn_col
+    classab_drop $gn_col [classab_middle mclamp_n] $gn
+    classab_line $gn [list $gn_x $gn_col]
+    classab_run $gnfoot_col [classab_middle mclamp_n] [classab_middle mlift_gn]
+    classab_to_ring mclamp_n $vss_col bottom
+    classab_drop $vabn_col [classab_middle mclamp_n] $vabn
+    classab_line $vabn [list [lindex [classab_fingers mabn] end] $vabn_col]
+    set ring_x [expr {[classab_edge mon_right right] + 1.1}]
+    rect m1 [expr {$ring_x - 0.13}] 1.0 [expr {$ring_x + 0.13}] [classab_ring mclamp_n bottom]
+
+    # wire the PMOS clamps: vabp up to its line, gp up to gp_high, vdd to the ring and the ring to the rail
+    lassign [classab_columns mclamp_p] vabp_col vdd_col gp_col
+    classab_drop $vabp_col [classab_middle mclamp_p] $vabp
+    classab_line $vabp [list [lindex [classab_fingers mabp] end] $vabp_col]
+    classab_drop $gp_col [classab_middle mclamp_p] $gp_high
+    classab_to_ring mclamp_p $vdd_col top
+    classab_tie mclamp_p top [expr {$height - 1.0}] [classab_ring_xs mclamp_p 2]
+
+    # wire the lift: drain on gnfoot, source and ring to vdd through the PMOS clamps' ring
+    set lift_vdd [lindex [classab_columns mlift_gn] 1]
+    classab_to_ring mlift_gn $lift_vdd top
+    set x [lindex [classab_ring_xs mlift_gn 2] 1]
+    rect m1 [expr {$x - 0.13}] [classab_ring mlift_gn top] [expr {$x + 0.13}] [classab_ring mclamp_p bottom]
+
+    # take the enable phases to their risers: enb from the NMOS clamps and the lift, enp from the PMOS clamps
+    # and, along a metal3 line under the middle NMOS row, from the cut switch
+    set x [lindex [classab_fingers mclamp_n] 2]
+    set y [classab_bar mclamp_n top]
+    classab_contact $x $y
+    via via2 $x $y
+    classab_line $y [list $x $enb_x]
+    via via3 $enb_x $y
+    set enb_low $y
+    set x [lindex [classab_fingers mlift_gn] 0]
+    set y [classab_bar mlift_gn bottom]
+    classab_contact $x $y
+    via via2 $x $y
+    classab_line $y [list $x $enb_x]
+    via via3 $enb_x $y
+    set x [lindex [classab_fingers mclamp_p] 0]
+    set y [classab_bar mclamp_p bottom]
+    classab_contact $x $y
+    via via2 $x $y
+    classab_line $y [list $enp_x $x]
+    via via3 $enp_x $y
+    classab_line $enp_low [list $cut_gate $enp_x]
+    via via3 $enp_x $enp_low
 
     # wire the output PMOS halves and their replica: drains to the out strap, sources to the vdd plate
     set middle [classab_middle mop_left]
@@ -441,10 +522,14 @@ proc draw_classab {} {
     port_riser out [expr {$bus + 1}] [expr {$height - 3.3}] [expr {$height - 3.55}] $height
     port_riser vbn $vbn_x $vbn [expr {$vbn - 0.25}] $height
     port_riser vbp $vbp_x $vbp [expr {$vbp - 0.25}] $height
+    port_riser enb $enb_x $enb_low [expr {$enb_low - 0.25}] $height
+    port_riser enp $enp_x $enp_low [expr {$enp_low - 0.25}] $height
     port_label vdd m2 [expr {$width / 2}] [expr {$height - 1.0}]
     port_label vss m2 [expr {$width / 2}] 1.0
     net_label sp1 m3 [expr {[lindex [classab_columns msp1] 0] - 1.0}] $sp1
     net_label vabp m3 [expr {$vabp_x + 1.0}] $vabp
     net_label vabn m3 [expr {$vabn_x + 1.0}] $vabn
     net_label sn1 m3 [expr {[lindex [classab_columns msn1] 0] - 1.0}] $sn1
+    net_label spd m3 [expr {$spd_x + 1.0}] $sn1
+    net_label gnfoot m2 $gnfoot_col [expr {([classab_middle mclamp_n] + [classab_middle mlift_gn]) / 2}]
 }

@@ -8,12 +8,12 @@ foreach block {inpairs summing classab} {source $here/$block.tcl}
 set block_ports {
     inpairs {inp inn vbn vbp nd1 nd2 pd1 pd2}
     summing {nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn}
-    classab {lt lb gp gn out vbn vbp}
+    classab {lt lb gp gn out vbn vbp enb enp}
 }
 
 # channel rows above the blocks, each holding nets whose spans do not overlap
 set rows {{nd1 lt} {nd2 lb} {pd1 gp} {pd2 gn} {vbn} {vbp}}
-set core_ports {inp inn vbn vbp vbnc vbpc out}
+set core_ports {inp inn vbn vbp vbnc vbpc out enb enp}
 set track_width 0.5
 set track_pitch 1.5
 set channel_gap 2.0

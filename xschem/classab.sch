@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l7 lab=sp1}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=sp1}
 T {replica of xmabp at its density (1.5 uA a finger); bulk on source as xmabp} 110 195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=mspi w=20u l=2u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l9 lab=vabp}
+C {lab_pin.sym} 20 330 0 1 {name=l9 lab=spd}
 C {lab_pin.sym} -20 360 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 390 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 360 0 1 {name=l12 lab=vss}
@@ -123,3 +123,51 @@ C {sg13g2_pr/rppd.sym} 2200 1140 0 0 {name=rz2 w=1u l=36u body=vss b=0 m=1 model
 C {lab_pin.sym} 2200 1110 0 0 {name=l59 lab=cz2}
 C {lab_pin.sym} 2200 1170 0 0 {name=l60 lab=gn}
 T {9.4 kohm, as xrz1} 2310 1115 0 0 0.2 0.2 {}
+T {power-down clamps, every gate on enb or enp (one threshold)} 3300 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 80 0 0 {name=mclamp_gp w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 110 0 1 {name=l61 lab=gp}
+C {lab_pin.sym} 3280 80 0 0 {name=l62 lab=enp}
+C {lab_pin.sym} 3320 50 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 3320 80 0 1 {name=l64 lab=vdd}
+T {gp to vdd: xmop off; carries xmabn's leakage (93 nA at ff_hot);
+long PMOS: 0.05 nA into gp with en high at ff_hot} 3410 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 220 0 0 {name=mclamp_gn w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 190 0 1 {name=l65 lab=gn}
+C {lab_pin.sym} 3280 220 0 0 {name=l66 lab=enb}
+C {lab_pin.sym} 3320 250 0 1 {name=l67 lab=gnfoot}
+C {lab_pin.sym} 3320 220 0 1 {name=l68 lab=vss}
+T {gn to vss: xmon off; one NMOS alone would leak 4.5 nA into gn at ff_hot,
+so gnfoot is lifted to vdd with en high and this device sees Vgs = -gn} 3410 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 360 0 0 {name=mfoot_gn w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 330 0 1 {name=l69 lab=gnfoot}
+C {lab_pin.sym} 3280 360 0 0 {name=l70 lab=enb}
+C {lab_pin.sym} 3320 390 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 3320 360 0 1 {name=l72 lab=vss}
+T {lower half of the gn clamp; with en high it leaks 7 nA from vdd, not into gn} 3410 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 500 0 0 {name=mlift_gn w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 530 0 1 {name=l73 lab=gnfoot}
+C {lab_pin.sym} 3280 500 0 0 {name=l74 lab=enb}
+C {lab_pin.sym} 3320 470 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 3320 500 0 1 {name=l76 lab=vdd}
+T {holds gnfoot at vdd with en high: 9 pA into gn at ff_hot} 3410 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 640 0 0 {name=mclamp_vabp w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 670 0 1 {name=l77 lab=vabp}
+C {lab_pin.sym} 3280 640 0 0 {name=l78 lab=enp}
+C {lab_pin.sym} 3320 610 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 3320 640 0 1 {name=l80 lab=vdd}
+T {vabp to vdd: with gp at vdd and gn at vss, xmabp and xmrp
+would otherwise conduct from clamp to clamp} 3410 615 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 780 0 0 {name=mclamp_vabn w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 750 0 1 {name=l81 lab=vabn}
+C {lab_pin.sym} 3280 780 0 0 {name=l82 lab=enb}
+C {lab_pin.sym} 3320 810 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 3320 780 0 1 {name=l84 lab=vss}
+T {vabn to vss: xmabn and xmrn off; its 5 nA with en high lands on a diode node} 3410 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 920 0 0 {name=mcut_spi w=3u l=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 890 0 1 {name=l85 lab=vabp}
+C {lab_pin.sym} 3280 920 0 0 {name=l86 lab=enp}
+C {lab_pin.sym} 3320 950 0 1 {name=l87 lab=spd}
+C {lab_pin.sym} 3320 920 0 1 {name=l88 lab=vss}
+T {in series with xmspi, whose gate bias is gone with en low: two off NMOS
+leak 18 nA at ff_hot against 125 nA for xmspi alone under the vabp clamp;
+drops 4 mV at ss_cold (of xmspi's 45 mV margin) and 14 mV at ff_hot} 3410 895 0 0 0.2 0.2 {}

@@ -117,3 +117,23 @@ The slower full-range edge rises at about 4 V/us while both pairs conduct and at
 ## Bottom-plate tab left behind by smaller capacitors
 
 The first build of the half-Miller fault drew the capacitors at 15.91 um but left the cz1 tab at its old height, under the lower row of plates. The extraction then showed rz1 on one net and both cc1 plates on another, so the fault opened one Miller path rather than halving it. layout/classab.tcl now stretches each tab vertically until it lands at least 1 um inside its row's bottom plate. At the drawn size the tabs already do, and the GDS is unchanged (KLayout LayoutDiff). With the fault the core passes LVS against the halved schematic.
+
+## The p-stack sink leaked through the vabp clamp
+
+The first set of power-down clamps held vabp at vdd, and xmspi, whose gate had gone to vss with the bias, was then the only off device between that clamp and vss. It leaked 125 nA at ff_hot, half of the 260 nA that inpairs, summing and classab drew together. A PMOS header cannot end this path, because the node sits at 0.15 to 0.47 V in normal operation, where a PMOS with its gate at 0 V does not conduct. xmcut_spi, an NMOS driven by enp, now sits in series between vabp and xmspi. Two off NMOS in series leak 18 nA at ff_hot, and the three blocks draw 153 nA in all. At 3u/0.8u the switch drops 4 mV at ss_cold, so xmspi keeps 41.7 mV over Vdsat against 45.4 mV before (run 2026-12-25-classab-clamps). A 2u/0.5u switch leaked less, but the via on its gate bar would have sat 0.19 um from the metal2 of its two rising columns, against the 0.21 um that the rules ask for.
+
+## One NMOS on gn leaks into the first stage
+
+An off 1u/1u NMOS from gn to vss passes 4.5 nA at ff_hot with en high, and 1 nA into gn moves the input by about 10 uV. The gn clamp is now two such NMOS in series, and xmlift_gn holds their middle node at vdd while en is high. The upper device then has its gate 0.42 V below its source, and 9 pA reaches gn. The gp clamp is a single 1u/2u PMOS, which passes 52 pA (run 2026-12-25-classab-clamps).
+
+## The class-AB NMOS between the gp and gn clamps has no header
+
+With gp at vdd and gn at vss, xmabn leaks 93 nA at ff_hot, its gate and source both at vss. A header would have to sit in series with its drain, inside the class-AB loop, where gp is near 0.65 V at ss_cold. A PMOS gated at 0 V would there need a W/L near 100 to pass 13 uA with 10 mV of drop, and its gate would add about 0.5 pF to gp (a hand estimate, not simulated). The path is left as it is, since the three blocks stay at 153 nA against their 0.4 uA budget at ff_hot.
+
+## A leakage operating point that was not one
+
+With abstol at 1e-15 the operating point of the power-down deck failed with out at VDD - 0.1 V, and ngspice fell back to its transient operating point. The state it returned was not a DC solution: lt sat at 262 mV against 3.7 mV, and 24 nA into vabp had no path out. With the default abstol of 1 pA the operating point converges at every corner, and each recorded run states that no fallback occurred.
+
+## Out leakage at ff_hot over its aim (open)
+
+With en low and out held at VDD - 0.1 V at ff_hot, 126 nA flows into out, against an aim of 0.1 uA and a limit of 1 uA. The output NMOS leaks 105 nA of it, and the NMOS input device on inn draws 33 nA of gate tunnelling current, less 12 nA from the output PMOS. The output NMOS keeps its 0.8 um length for the gain and the gn floor, and the gate current flows with en high as well (run 2026-12-25-classab-clamps).
