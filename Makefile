@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch sigma plots views model-records clean
+.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch sigma power-down plots views model-records clean
 
 all: results
 
@@ -120,6 +120,21 @@ mismatch: netlist
 	  signoff sim records/tolrailbuffer-mismatch.toml offset_mc --corner tt --samples 30 2>&1 || exit 1; \
 	done > $(RECORD_RUN)/mismatch.txt
 	@echo "mismatch: wrote $(RECORD_RUN)/mismatch.txt"
+
+# sleep and wake at the three corners on the extracted blocks, each case's figures kept
+POWER_DOWN_RUN ?= runs/2026-12-25-power-down
+
+power-down: netlist layout
+	@mkdir -p $(POWER_DOWN_RUN)
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "power-down: sleep and wake at $$corner"; \
+	  signoff sim -j 2 signoff/tolrailbuffer.toml sleep wake --corner $$corner --out build/power-down/$$corner > $(POWER_DOWN_RUN)/sim-$$corner.txt 2>&1 \
+	    || { cat $(POWER_DOWN_RUN)/sim-$$corner.txt; exit 1; }; \
+	  cp build/power-down/$$corner/spec/table.md $(POWER_DOWN_RUN)/table-$$corner.md; \
+	  { grep -h "out held" build/power-down/$$corner/spec/sleep/$$corner/run.log; \
+	    sed "s|^.*/$$corner/||" build/power-down/$$corner/spec/wake/$$corner/post.log; } > $(POWER_DOWN_RUN)/cases-$$corner.txt; \
+	done
+	@echo "power-down: wrote $(POWER_DOWN_RUN)"
 
 # offset sigma at 100 mismatch samples, on the schematic and on the extracted blocks, at tt
 SIGMA_RUN ?= runs/2026-12-25-sigma

@@ -44,13 +44,13 @@ foreach high 0 1
   alterparam rise = 101u
   alterparam edge = 1n
   reset
-  tran 10n 131u
+  tran 10n 131u 0 50n
   wrdata sleep_long_{$high}.txt v(vdd) v(en) v(out) v(in) v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.su)
 
   * running, then asleep for 200 ns
   alterparam rise = 1.2u
   reset
-  tran 10n 32u
+  tran 10n 32u 0 50n
   wrdata sleep_short_{$high}.txt v(vdd) v(en) v(out) v(in) v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.su)
 
   * asleep from the operating point, en along a 10 us ramp
@@ -58,7 +58,7 @@ foreach high 0 1
   alterparam rise = 2u
   alterparam edge = 10u
   reset
-  tran 10n 37u
+  tran 10n 37u 0 50n
   wrdata en_ramp_{$high}.txt v(vdd) v(en) v(out) v(in) v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.su)
 
   * supply ramp with en low, en raised 20 us later
@@ -66,7 +66,7 @@ foreach high 0 1
   alterparam rise = 20u
   alterparam edge = 1n
   reset
-  tran 10n 50u
+  tran 10n 50u 0 50n
   wrdata supply_ramp_{$high}.txt v(vdd) v(en) v(out) v(in) v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.su)
 end
 .endc
