@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed by reading before any design work (R rows), again while
 the first cut was built (S rows), and once more on the landed first cut and on
-the plan for layout and model (T and L rows). Each row is a failing case that
-held against the design: its severity, the fix or the reason for none, the test
-or run that covers it, and where it stands now. Runs are folders in runs/; a
-figure says whether it comes from the schematic, the extracted layout or the
-model.
+the plan for layout and model (T and L rows). The built buffer and the plan for
+power-down and for the whole buffer drawn were reviewed last (U and P rows).
+Each row is a failing case that held against the design: its severity, the fix
+or the reason for none, the test or run that covers it, and where it stands
+now. Runs are folders in runs/; a figure says whether it comes from the
+schematic, the extracted layout or the model.
 
 Plan
 ----
@@ -307,3 +308,98 @@ Plan for layout and model
      - The layout fault sits in core.toml, aimed at lvs.
      - faults check of signoff/core.toml (pair_drain_on_other_line)
      - fixed: the fault fails lvs of core (run 2026-12-25-extracted)
+
+Built buffer, power-down and the whole buffer drawn
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - signoff/pending gave the core's offset row a tool reason, but signoff
+       judges a row of kind analog only when every cell of its bench is
+       drawn, as its manual says, and bias is not drawn.
+     - low
+     - The pending row gives the plain reason; bias is drawn next, so the
+       row will be judged.
+     - signoff/pending; the whole buffer's configuration once bias is drawn
+     - reason fixed; the row stays pending until bias has a layout
+   * - U2
+     - The documents put the extracted view's higher offset sigma down to
+       each extracted finger drawing its own mismatch. The kit scales each
+       draw by 1/sqrt(m W L) of the device as drawn, so split fingers
+       average back to the same sigma, and 30-sample figures differ by the
+       estimate's own spread (about 13%).
+     - low
+     - Datasheet and design notes corrected; every sigma is given with its
+       sample count.
+     - ``make sigma``: offset_mc at 100 samples in both views (run
+       2026-12-25-sigma)
+     - fixed: 1.29 and 1.79 mV on the schematic, 1.45 and 1.89 mV
+       extracted, 100 samples each, within the spread of two 100-sample
+       estimates (about 10%)
+   * - P1
+     - With en low at ff 70 C each off NMOS unit leaks tens of nA, and a
+       path whose only off device is an NMOS under a clamp passes it: the
+       reference's 64u/2u NMOS under the pb clamp leaked 0.30 uA alone.
+     - high
+     - Leakage listed by path at ff_hot; PMOS header MH1 on the reference's
+       wide NMOS and MH2 on the start-up pull-up; a second NMOS in series
+       under vabp, where a PMOS header cannot conduct.
+     - sleep bench at every corner (row iq_pd); path record (run
+       2026-12-25-power-down); fault startup_not_held_off
+     - met: 0.021, 0.0018 and 0.294 uA at tt, ss_cold and ff_hot,
+       extracted core (run 2026-12-25-power-down); xmabn, M7 and M9 keep
+       NMOS-only paths, 193 nA together at ff_hot
+   * - P2
+     - Drawing bias renumbers its devices: the startup and block_bias
+       benches probe xms1 and xm1 currents, and faults that patch only
+       bias.sch never reach an extracted bias.
+     - high
+     - Benches read nets only (reference resistor voltage, su, out), with
+       internal nets labelled in the layout; bias faults patch the layout
+       and the schematic and rebuild both.
+     - startup and wake rows on the extracted bias; bias faults caught
+     - open: bias is drawn next; the wake bench already reads nets only
+       (nr, su, out)
+   * - P3
+     - Out within 1 mV needs little bias in weak inversion, so a wake bench
+       on out alone passes a reference half on; a start-up branch held off
+       after en rises passes at tt, where leakage restarts the reference.
+     - high
+     - Wake is the last exit from running: out within 1 mV of in, the
+       reference resistor within 2% of its en-high operating point, and su
+       under 50 mV (start-up branch off).
+     - wake bench at every corner (row wake); fault nb1_clamp_on_enp;
+       measure/wake.py tests
+     - met: worst 1.30, 2.59 and 1.08 us at tt, ss_cold and ff_hot,
+       extracted core; with the start-up branch held off the bench passes
+       at tt and ff_hot and fails at ss_cold only (run
+       2026-12-25-power-down), so the planted fault is a clamp on the wrong
+       phase, which fails at every corner
+   * - P4
+     - Out held at 0.1 V feeds 24 to 28 uA into the 20 kohm load, and a
+       VDD/2 divider on vdd adds 15 to 30 uA to the supply current, so the
+       sleep figures would read the load.
+     - medium
+     - 0 V sources in series with the buffer's vdd and out pins carry the
+       figures; the load and the source holding out sit beyond them, and
+       the load's midpoint comes from its own source.
+     - sleep bench (rows iq_pd and out_leak)
+     - fixed
+   * - P5
+     - The core's 17,475 um2 leaves 3,525 um2 of a 0.021 mm2 budget for
+       bias, the clamps and the top's wiring.
+     - medium
+     - Floorplan with bias beside the core at its height; 0.022 mm2 held as
+       a goal on the top's area.
+     - goals check of the whole buffer's configuration
+     - open: the clamps fit inside classab's outline (core still
+       17,475 um2); bias and the top are drawn next

@@ -90,9 +90,9 @@ Stacked via2 pads at 0.6 um pitch left a 0.2 um Metal2 notch (M2.b), and gate vi
 
 Magic writes the kit's rppd without its EXTBlock layer, which the kit's own resistor cell draws over the heads. layout/extblock.py adds EXTBlock over each rppd body and its poly heads, 0.18 um beyond them, to every GDS that `make layout` writes.
 
-## Offset sigma at VDD - 0.2 V is thinner on the extraction (open)
+## Offset sigma read higher on the extraction at 30 samples
 
-offset_mc reads 1.58 and 2.13 mV on the extracted blocks against 1.09 and 1.53 mV on the schematic, 30 samples each (run 2026-12-25-extracted). Each extracted finger draws its own mismatch, so the runs see different samples, and the blocks' shares from the schematic add up to 1.43 and 1.94 mV (run 2026-12-25-schematic-records). The summing stage's sinks (16u/4u, 64 um2 each) give 1.84 mV of it at VDD - 0.2 V, over the plan's 1.3 mV share, because they were kept small for the mirror pole. Both rows hold against 2.5 mV, with about 15% margin at VDD - 0.2 V.
+offset_mc read 1.58 and 2.13 mV on the extracted blocks against 1.09 and 1.53 mV on the schematic, 30 samples each (run 2026-12-25-extracted). This was first put down to each extracted finger drawing its own mismatch, which is wrong. The kit scales each draw by 1/sqrt(m W L) of the device as it is instantiated, so the fingers of a split device average back to the sigma of the whole device, and both views sample one distribution with different draws. A 30-sample sigma has a relative spread of about 13%. At 100 samples the views give 1.29 and 1.79 mV on the schematic and 1.45 and 1.89 mV extracted (run 2026-12-25-sigma), within the 10% spread of two such estimates. The summing stage's sinks (16u/4u, 64 um2 each) carry most of it at VDD - 0.2 V (1.84 mV of the schematic's 30-sample shares in run 2026-12-25-schematic-records), over the plan's 1.3 mV share, because they were kept small for the mirror pole. Both rows hold against 2.5 mV.
 
 ## Matching compromises in the drawn core
 
@@ -153,3 +153,15 @@ With abstol at 1e-15 the operating point of the power-down deck failed with out 
 ## Out leakage at ff_hot over its aim (open)
 
 With en low and out held at VDD - 0.1 V at ff_hot, 126 nA flows into out, against an aim of 0.1 uA and a limit of 1 uA. The output NMOS leaks 105 nA of it, and the NMOS input device on inn draws 33 nA of gate tunnelling current, less 12 nA from the output PMOS. The output NMOS keeps its 0.8 um length for the gain and the gn floor, and the gate current flows with en high as well (run 2026-12-25-classab-clamps).
+
+## A start-up branch held off still wakes at tt and ff_hot
+
+The first wake fault held the su clamp MC3 on while the buffer was enabled, so the start-up branch could never fire after en rose. The wake bench still passed at tt (3.2 us) and ff_hot (1.0 us), and failed only at ss_cold, where the reference stayed off along the 10 us en ramp. When enb falls it couples through MH1's gate into pb, and leakage then restarts the beta multiplier, whose loop gain at zero current is about K = 8. The bench's criteria are right (the reference within 2% and su low), but this slip is only visible where leakage is weak. The planted wake fault is now the nb1 clamp on enp, the wrong phase, which holds the reference down while en is high and fails at every corner. Run 2026-12-25-power-down (held-off-startup.txt), schematic.
+
+## An unclamped vabp stays under the sleep limit
+
+A power-down fault that left the vabp clamp unconnected was meant to show hazard 2, the class-AB PMOS conducting from the gp clamp to the gn clamp. vabp then settles two diode drops under vdd on the p stack's leakage, and the supply current with en low reads 0.31 uA at tt, 0.78 uA at ff_hot and 7 nA at ss_cold, all under the 1 uA limit, so the fault would not be caught. The clamp still takes 0.49 uA off the ff_hot figure. The planted power-down fault is the start-up branch left out of power-down instead, which draws 18 to 32 uA. Run 2026-12-25-power-down (vabp-unclamped.txt), extracted classab.
+
+## Wake bench limited to 10 ns steps
+
+The first wake deck ran `tran 10n` over windows up to 131 us, and ngspice takes the output step as its largest time step, so each corner took 3 minutes on the extracted core, most of it during the 100 us sleep. A 50 ns ceiling (`tran 10n 131u 0 50n`) cut it to about 1 minute and moved the fastest and the slowest case at tt by 5 and 14 ns.

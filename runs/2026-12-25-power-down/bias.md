@@ -61,29 +61,18 @@ Both inverters use a PMOS of 3u/1u over an NMOS of 0.5u/1u. MI1 switches at 0.58
 
 ## Wake
 
-bias/wake.sp runs the whole buffer as a follower (input 0.3 V, the startup bench's load) with en driven. It first takes an operating point with en high, then runs four transients. bias/wake.py reads the data and reports the last moment at which the reference was not running, counted from en crossing VDD/2. Running means that v(nr) is within 2% of its en-high operating point and su is under 50 mV. Classab has no clamps in this schematic set, so out is shown for information only.
+The buffer's wake bench (benches/wake.sp, `make power-down`) takes the whole buffer from power-down to running in four ways and reads nets only: out against in, the reference resistor's top node nr and su. Its figures, on the extracted core with this bias schematic, are in README.md beside this file. The reference starts in every case. During the supply ramp with en low nr stays at its power-down level, because MC2 holds nb1 and MC1 holds pb. When enb falls it couples through MH1's gate into pb and pulls pb down, which starts the reference at tt and ff_hot before the start-up branch acts. At ss_cold the kick is smaller, and su rises on the pull-up once MC3 lets go and finishes the start. The startup bench's forced zero-current state shows that the start-up branch starts the reference without this kick. These observations come from waveforms of pb, nb1 and su in sizing runs that were not kept.
 
-| Case | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| en high after a 100 us sleep | 0.28 us | 1.49 us | 0.13 us |
-| en high after a 200 ns sleep | 0.36 us | 0.92 us | 0.14 us |
-| 10 us linear en ramp (from the ramp's start) | 0.65 us (5.65 us) | 1.42 us (6.41 us) | 0.60 us (5.59 us) |
-| 1 us supply ramp with en low, en raised at 20 us | 0.28 us | 1.49 us | 0.13 us |
-| out within 1 mV of in, every case (information) | 0.80 to 1.16 us | 1.44 to 2.10 us | 0.54 to 0.99 us |
+The wake bench counts su under 50 mV as the start-up branch off. MS1 carries 1% of the reference at su = 80 mV at ff_hot, 170 mV at tt and 249 mV at ss_cold (bias/su_threshold.sp, MS1's drain at pb's operating point), so ff_hot sets the threshold. At 50 mV MS1 carries 0.45% of the reference at ff_hot, which leaves half the 1% for mismatch and extraction. With en high su rests at 0.4, 0.04 and 1.4 mV.
 
-The reference starts in every case and ends within 0.001% of its operating point. Power-down takes hold within 100 ns of en falling, so pb reaches vdd and nb1 vss during the 200 ns sleep. During the supply ramp with en low, nr stays under 0.6 mV and nb1 under 32 mV. When enb falls it couples through MH1's gate into pb and pulls pb down by about 0.3 V at tt. This alone starts the reference at tt and ff_hot. At ss_cold the kick is smaller, and su, which MC3's gate first pushes to -94 mV, rises on the pull-up and finishes the start. The startup bench's forced zero-current state shows that the start-up branch starts the reference without this kick.
-
-A wake bench should read the reference resistor's top node nr and su (xdut.xamp.xbias.nr and xdut.xamp.xbias.su in these decks). The nets must be labelled in bias's layout once it is drawn. MS1 carries 1% of the reference at su = 80 mV at ff_hot, 170 mV at tt and 249 mV at ss_cold (bias/su_threshold.sp, MS1's drain at pb's operating point). ff_hot therefore sets the threshold. At 50 mV MS1 carries 0.45% of the reference at ff_hot, so su under 50 mV counts as the start-up branch off and leaves half the 1% for mismatch and extraction. With en high su rests at 0.4, 0.04 and 1.4 mV.
-
-To repeat a run from the project's root after `make netlist`:
+To repeat a run of a deck here from the project's root after `make netlist`:
 
 ```
-runs/2026-12-25-power-down/bias/run.sh runs/2026-12-25-power-down/bias/wake.sp tt
-python3 runs/2026-12-25-power-down/bias/wake.py build/power-down/wake-tt
+runs/2026-12-25-power-down/bias/run.sh runs/2026-12-25-power-down/bias/leakage.sp ff_hot
 ```
 
 run.sh adds the kit's corner libraries to the deck and writes its results to build/power-down/DECK-CORNER.
 
 ## Not run
 
-Only the schematic was simulated, because bias is not drawn. No mismatch, no supply or temperature crossings and no sf or fs corner were run on the new devices, so the inverter threshold was checked at tt, ss_cold and ff_hot only. The out figures come from a classab without clamps. The buffer's sleep and wake benches, and the whole buffer's supply current with en low, are left to the configuration that adds them.
+Only the schematic was simulated, because bias is not drawn. No mismatch, no supply or temperature crossings and no sf or fs corner were run on the new devices, so the inverter threshold was checked at tt, ss_cold and ff_hot only.

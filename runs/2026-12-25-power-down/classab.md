@@ -81,4 +81,4 @@ The enb riser runs between the vbn and vbp risers in the channel, so the joining
 
 ## Open
 
-The out leakage at ff_hot with out high (126 nA) is over the 0.1 uA aim. The wake and sleep benches of the whole buffer have not been run, because they need the clamps in bias.
+The out leakage at ff_hot with out high (126 nA) is over the 0.1 uA aim. The whole buffer's sleep and wake figures, with the clamps of both cells, are in README.md beside this file.

@@ -2,4 +2,4 @@
 |---|---|---|---|---|---|---|---|
 | Supply current with en low, in and out each held at 0.1 V or VDD - 0.1 V | at most 1 | 0.020986 | uA | tt | 0.018235 | 0.020986 | met on the schematic |
 | Current into or out of the released out pin with en low, out held at 0.1 V or VDD - 0.1 V | at most 1000 | 7.7965 | nA | tt | 1.3715 | 7.7965 | met on the schematic |
-| Wake from en crossing VDD/2 to out within 1 mV, the reference within 2% and the start-up branch off: after 100 us and 200 ns sleeps, a 10 us en ramp and a supply ramp with en low | at most 10 | 1.2816 | us | tt | 0.84244 | 1.2816 | met on the schematic |
+| Wake from en crossing VDD/2 to out within 1 mV, the reference within 2% and the start-up branch off: after 100 us and 200 ns sleeps, a 10 us en ramp and a supply ramp with en low | at most 10 | 1.2951 | us | tt | 0.84779 | 1.2951 | met on the schematic |
