@@ -157,6 +157,17 @@ proc classab_to_ring {inst x side} {
     classab_run $x [classab_middle $inst] $y 0.3
 }
 
+# a gate bar's contact up to a metal3 line that runs to a metal4 riser at x; returns the line's y
+proc classab_gate_to_riser {inst finger side riser} {
+    set x [lindex [classab_fingers $inst] $finger]
+    set y [classab_bar $inst $side]
+    classab_contact $x $y
+    via via2 $x $y
+    classab_line $y [list $x $riser]
+    via via3 $riser $y
+    return $y
+}
+
 proc draw_classab {} {
     load classab
     set height 51.0
@@ -407,25 +418,9 @@ proc draw_classab {} {
 
     # take the enable phases to their risers: enb from the NMOS clamps and the lift, enp from the PMOS clamps
     # and, along a metal3 line under the middle NMOS row, from the cut switch
-    set x [lindex [classab_fingers mclamp_n] 2]
-    set y [classab_bar mclamp_n top]
-    classab_contact $x $y
-    via via2 $x $y
-    classab_line $y [list $x $enb_x]
-    via via3 $enb_x $y
-    set enb_low $y
-    set x [lindex [classab_fingers mlift_gn] 0]
-    set y [classab_bar mlift_gn bottom]
-    classab_contact $x $y
-    via via2 $x $y
-    classab_line $y [list $x $enb_x]
-    via via3 $enb_x $y
-    set x [lindex [classab_fingers mclamp_p] 0]
-    set y [classab_bar mclamp_p bottom]
-    classab_contact $x $y
-    via via2 $x $y
-    classab_line $y [list $enp_x $x]
-    via via3 $enp_x $y
+    set enb_low [classab_gate_to_riser mclamp_n 2 top $enb_x]
+    classab_gate_to_riser mlift_gn 0 bottom $enb_x
+    classab_gate_to_riser mclamp_p 0 bottom $enp_x
     classab_line $enp_low [list $cut_gate $enp_x]
     via via3 $enp_x $enp_low
 
