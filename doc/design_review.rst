@@ -54,8 +54,10 @@ Plan
      - offset_mc, 30 samples; offset_mc with one block's mismatch at a time
        (``make mismatch``, run 2026-12-25-schematic-records)
      - rows met (1.58 and 2.13 mV extracted, run 2026-12-25-extracted;
-       1.09 and 1.53 mV on the schematic); summing carries 1.39 and
-       1.84 mV of it, over the plan's 1.3 mV share for the sinks
+       1.09 and 1.53 mV on the schematic; 30 samples each; 1.45 and
+       1.89 mV extracted at 100 samples, run 2026-12-25-sigma); summing
+       carries 1.39 and 1.84 mV of it (30 samples), over the plan's 1.3 mV
+       share for the sinks
    * - R4
      - With p2 at 2.5 times the both-pairs UGF and a right-half-plane zero,
        the phase margin at ff_hot at the overlap centre is about 54 degrees.

@@ -51,7 +51,7 @@ The figures below come from `make views` on commit 7b2f5c1 (run 2026-12-25-power
 
 At 100 mismatch samples the offset sigma is 1.45 and 1.89 mV at tt on the extracted view and 1.29 and 1.79 mV on the schematic (run 2026-12-25-sigma). The 30-sample figures in the table move by about 13% from one set of draws to the next.
 
-The drawn core passes the kit's DRC and LVS in signoff/core.toml. On the core alone, fed by the bias schematic, the offset shift is 0.22 mV worst against the plan's 1 mV. Both planted Miller faults (both capacitors at half their value) bring the phase margin down to 26 to 41 deg and the overshoot up to 26 to 41%, and they move the model's fitted dominant pole and UGF (run 2026-12-25-model-records). Two planted power-down faults guard the new mode: the start-up branch left out of power-down draws 18 to 32 uA with en low (tt and ss_cold, schematic), and the nb1 clamp on the wrong enable phase holds the reference down after en rises, so the wake bench ends not running at every corner. What is not met stands at the end of this file, in signoff/pending and in doc/design_review.rst.
+The drawn core passes the kit's DRC and LVS in signoff/core.toml. On the core alone, fed by the bias schematic, the offset shift is 0.22 mV worst against the plan's 1 mV. Both planted Miller faults (both capacitors at half their value) bring the phase margin down to 26 to 41 deg and the overshoot up to 26 to 41%, and they move the model's fitted dominant pole and UGF (run 2026-12-25-model-records). Two planted power-down faults guard the new mode: the start-up branch left out of power-down draws 18 to 32 uA with en low, and the nb1 clamp on the wrong enable phase holds the reference down after en rises, so the wake bench ends not running, both at every corner (run 2026-12-25-ci-power-down). What is not met stands at the end of this file, in signoff/pending and in doc/design_review.rst.
 
 ## Set-up
 
@@ -68,7 +68,7 @@ CI runs `bash .ci/run`, which installs what the checks use and calls `make test`
 
 ## Sign-off
 
-The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the extracted blocks, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited) and to the project's own power-down rows (iq_pd, out_leak and wake, every corner), runs the model bench and plants the start-up faults, the half-Miller fault (once aimed at pm, once at stability) and the two power-down faults (startup_not_held_off aimed at iq_pd, nb1_clamp_on_enp aimed at wake). signoff/core.toml checks the drawn core's DRC and LVS, runs its own row and plants the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdicts are SIGNOFF PASS for signoff/tolrailbuffer.toml and SIGNOFF OPEN for signoff/core.toml, whose one open row is the core's offset row, pending until bias has a layout (run CIRUN). CI takes about CIMIN minutes on 8 cores.
+The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the extracted blocks, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited) and to the project's own power-down rows (iq_pd, out_leak and wake, every corner), runs the model bench and plants the start-up faults, the half-Miller fault (once aimed at pm, once at stability) and the two power-down faults (startup_not_held_off aimed at iq_pd, nb1_clamp_on_enp aimed at wake). signoff/core.toml checks the drawn core's DRC and LVS, runs its own row and plants the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdicts are SIGNOFF PASS for signoff/tolrailbuffer.toml and SIGNOFF OPEN for signoff/core.toml, whose one open row is the core's offset row, pending until bias has a layout (run 2026-12-25-ci-power-down). CI takes about 11 minutes on 8 cores.
 
 ## Cells and files
 
