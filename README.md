@@ -131,6 +131,6 @@ The start-up time is the last moment at which the circuit was not running, count
 
 ## What is not met
 
-The slew rate (a stretch row) is 3.26 V/us at ss_cold against 5 V/us, because the top of the rising edge runs on the NMOS tail alone, and the three attempts in run 2026-12-25-slew show that the phase margin pays for any more. The quiescent current at ff_hot (276 uA, the project's own stretch row) and the open-loop gain stretch row at ss_cold and ff_hot are missed too. The design review record lists the plan's aims that are not met: the 66 dB range-end loop gain (48 dB at ff_hot), the rest current's tracking over the corners and the 2 UT headroom for the NMOS cascodes at ff 70 C. The out pin's leakage with en low is 151 nA at ff_hot against the plan's aim of 0.1 uA (the limit is 1 uA), because the output NMOS keeps its 0.8 um length for gain and leaks about 105 nA there. signoff/pending holds one row, the core's own offset row, which signoff judges only once every cell of its bench is drawn, and bias is still a schematic.
+The slew rate (a stretch row) is 3.26 V/us at ss_cold against 5 V/us, because the top of the rising edge runs on the NMOS tail alone, and the three attempts in run 2026-12-25-slew show that the phase margin pays for any more. The quiescent current at ff_hot (275 uA, the project's own stretch row) and the open-loop gain stretch row at ss_cold and ff_hot are missed too. The design review record lists the plan's aims that are not met: the 66 dB range-end loop gain (48 dB at ff_hot), the rest current's tracking over the corners and the 2 UT headroom for the NMOS cascodes at ff 70 C. The out pin's leakage with en low is 151 nA at ff_hot against the plan's aim of 0.1 uA (the limit is 1 uA), because the output NMOS keeps its 0.8 um length for gain and leaks about 105 nA there. signoff/pending holds one row, the core's own offset row, which signoff judges only once every cell of its bench is drawn, and bias is still a schematic.
 
 The specification has no logic, so there is no OpenROAD flow, no logic bench and no logic fault.

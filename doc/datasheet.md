@@ -162,7 +162,7 @@ Every binding row of the specification is met in the extracted view at every cor
 |---|---|---|---|
 | Slew rate (stretch) | 3.26 V/us at ss_cold | 5 V/us | the top of the rising edge runs on the NMOS tail alone; three attempts in run 2026-12-25-slew |
 | Open-loop DC gain (stretch) | 79.9 dB at ss_cold, 77.2 dB at ff_hot | 80 dB | the low NMOS intrinsic gain sets the first stage's output resistance |
-| Quiescent current at every corner (the project's own stretch row) | 276 uA at ff_hot | 250 uA | the output rest current spreads 0.64 to 1.60 of tt; three attempts in run 2026-12-25-corners |
+| Quiescent current at every corner (the project's own stretch row) | 275 uA at ff_hot | 250 uA | the output rest current spreads 0.64 to 1.60 of tt; three attempts in run 2026-12-25-corners |
 | Loop gain at the range ends (the plan's aim) | 47.5 dB at ff_hot | 66 dB | the output device nearest the rail is in triode; three attempts in run 2026-12-25-corners |
 | Core's own offset row (signoff/core.toml) | 0.22 mV, judged by hand | 1 mV | signoff judges a row of kind analog only once every cell of its bench is drawn, and bias is still a schematic, so the row stands in signoff/pending |
 | Out pin leakage with en low (the plan's aim) | 151 nA at ff_hot | 0.1 uA | the output NMOS keeps its 0.8 um length for gain and leaks about 105 nA at ff_hot; the limit of 1 uA is met |
