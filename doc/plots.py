@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.curves import bode, follower_error, loop_levels, spectrum_dbc, step_responses, worst_margin
-from measure.data import MeasureError, read_wrdata
+from measure.data import MeasureError, command_line, read_wrdata
 from measure.loopgain import margins
 from measure.step import overshoot_pct
 
@@ -197,8 +197,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"plots: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "plots", package="")

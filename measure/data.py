@@ -40,10 +40,10 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def command_line(main, name):
-    """Run main(argv) as a command: a MeasureError ends it with a message and exit status 1."""
+def command_line(main, name, errors=MeasureError, package="measure"):
+    """Run main(argv) as a command: one of errors ends it with a message and exit status 1."""
     try:
         main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure.{name}: error: {error}", file=sys.stderr)
+    except errors as error:
+        print(f"{package + '.' if package else ''}{name}: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,11 +3,10 @@
 import os
 import re
 import subprocess
-import sys
 import time
 from pathlib import Path
 
-from measure.data import MeasureError, read_wrdata, report
+from measure.data import MeasureError, command_line, read_wrdata, report
 from measure.loopgain import margins
 from model import fit as model_fit
 
@@ -227,8 +226,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"model.bench: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(lambda argv: main(), "bench", BenchError, "model")

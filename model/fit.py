@@ -3,14 +3,13 @@
 import argparse
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 from numpy.polynomial import polynomial
 from scipy.optimize import least_squares
 
-from measure.data import MeasureError
+from measure.data import MeasureError, command_line
 from measure.loopgain import margins
 
 # the block benches' load on out
@@ -409,8 +408,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except FitError as error:
-        print(f"model.fit: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "fit", FitError, "model")

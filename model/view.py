@@ -8,9 +8,9 @@ import re
 import shlex
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
+from measure.data import command_line
 from model.bench import BLOCKS, BenchError, corner_settings, fit_at_corner, run_deck
 
 FITS = Path("build/model/fits")
@@ -120,8 +120,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except BenchError as error:
-        print(f"model.view: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_line(main, "view", BenchError, "model")
