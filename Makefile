@@ -105,7 +105,7 @@ crossings: netlist layout
 nqs: netlist
 	@mkdir -p $(RECORD_RUN)
 	$(PYTHON) records/nqs.py $(NQS_DIR) build/xschem
-	@for corner in tt ss_cold ff_hot; do \
+	@for corner in $(CORNERS); do \
 	  echo "== quasi-static, $$corner"; signoff sim signoff/tolrailbuffer.toml loop --corner $$corner 2>&1 || exit 1; \
 	  echo "== non-quasi-static pairs, $$corner"; signoff sim records/tolrailbuffer-nqs.toml loop --corner $$corner 2>&1 || exit 1; \
 	done > $(RECORD_RUN)/nqs.txt
@@ -126,7 +126,7 @@ POWER_DOWN_RUN ?= runs/2026-12-25-power-down
 
 power-down: netlist layout
 	@mkdir -p $(POWER_DOWN_RUN)
-	@for corner in tt ss_cold ff_hot; do \
+	@for corner in $(CORNERS); do \
 	  echo "power-down: sleep and wake at $$corner"; \
 	  signoff sim -j 2 signoff/tolrailbuffer.toml sleep wake --corner $$corner --out build/power-down/$$corner > $(POWER_DOWN_RUN)/sim-$$corner.txt 2>&1 \
 	    || { cat $(POWER_DOWN_RUN)/sim-$$corner.txt; exit 1; }; \

@@ -4,7 +4,7 @@ tolrailbuffer is a rail-to-rail unity-gain buffer that drives the SAR ADC of a w
 
 The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases two input pairs that fold into one summing stage. The summing stage drives a push-pull output through a Monticelli class-AB pair, and two Miller capacitors with nulling resistors compensate the loop.
 
-The enable pin en (active high, CMOS levels on the buffer's own VDD) takes the buffer into power-down. bias turns en into enb and enp through two inverters, and every clamp in bias and classab takes its gate from one of them, so all release at one threshold. With en low the reference, the start-up branch, both tails, the fold sources and sinks, the class-AB stacks and both output devices are off, the supply current is under 0.3 uA, and out is released so that another driver can hold the ADC input. With en high the buffer is back to full accuracy within 2.6 us.
+The enable pin en (active high, CMOS levels on the buffer's own VDD) takes the buffer into power-down. bias turns en into enb and enp through two inverters, and every clamp in bias and classab takes its gate from one of them, so all release at one threshold. With en low the reference, the start-up branch, both tails, the fold sources and sinks, the class-AB stacks and both output devices are off, the supply current is under 0.3 uA, and out is released so that another driver can hold the ADC input. With en high the buffer is back within 1 mV of its input within 2.6 us (extracted core, run 2026-12-25-power-down).
 
 ```
           +----------------------- bias ------------------------+

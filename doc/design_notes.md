@@ -165,3 +165,7 @@ A power-down fault that left the vabp clamp unconnected was meant to show hazard
 ## Wake bench limited to 10 ns steps
 
 The first wake deck ran `tran 10n` over windows up to 131 us, and ngspice takes the output step as its largest time step, so each corner took 3 minutes on the extracted core, most of it during the 100 us sleep. A 50 ns ceiling (`tran 10n 131u 0 50n`) cut it to about 1 minute and moved the fastest and the slowest case at tt by 5 and 14 ns.
+
+## Netlisting stopped on the enable pins' direction
+
+The first bias symbol gave en the direction in and enb and enp the direction out, while the schematic's port pins are inout like every other. xschem then wrote a complete netlist but exited with status 10, so `make netlist` deleted it and stopped without a message. The three pins are now inout in the symbol, as the other ports are.
