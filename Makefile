@@ -25,12 +25,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 LAYOUT_CELLS := inpairs summing classab core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/bias.gds
 
-build/layout/core.gds: $(wildcard layout/*.tcl) layout/extblock.py
+build/layout/core.gds: $(filter-out layout/bias.tcl layout/block.tcl,$(wildcard layout/*.tcl)) layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/core.tcl
 	@for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/extblock.py build/layout/$$cell.gds || exit 1; done
+
+# draw bias alone; block.tcl exits non-zero on a Tcl error or any Magic DRC error
+build/layout/bias.gds: layout/bias.tcl layout/common.tcl layout/block.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && BLOCK=bias $(MAGIC) ../../layout/block.tcl < /dev/null
+	$(PYTHON) layout/extblock.py $@
 
 # picture of the core for the documents, generated from the built GDS
 picture: layout
@@ -55,9 +61,10 @@ test: pytest layout-rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# substrate-tie distance and wide-metal spacing on the built core
+# substrate-tie distance and wide-metal spacing on the built core and bias
 layout-rules: layout
 	$(PYTHON) -m measure.layout_rules build/layout/core.gds
+	$(PYTHON) -m measure.layout_rules build/layout/bias.gds
 
 signoff: netlist layout model
 	@status=0; for config in $(CONFIGS); do \

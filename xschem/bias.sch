@@ -9,7 +9,6 @@ T {Beta multiplier core} -40 -530 0 0 0.45 0.45 {}
 T {Start-up} 1060 -530 0 0 0.45 0.45 {}
 T {Bias outputs} -40 50 0 0 0.45 0.45 {}
 T {Cascode bias from replicas} 960 50 0 0 0.45 0.45 {}
-T {Wire loads} -40 1000 0 0 0.45 0.45 {}
 C {iopin.sym} -380 -430 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -380 -400 0 0 {name=p2 lab=vss}
 C {iopin.sym} -380 -370 0 0 {name=p3 lab=vbn}
@@ -47,11 +46,24 @@ C {lab_pin.sym} 520 -170 0 1 {name=p21 lab=vss}
 C {lab_pin.sym} 520 -200 0 1 {name=p22 lab=vss}
 T {2.4 uA, gm/Id 21, weak inv
 4u fingers as M2 and every vbn unit; L 2u for gds} 610 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -60 0 0 {name=R1 w=1u l=140u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -60 0 0 {name=R1a w=1u l=34.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -90 0 1 {name=p23 lab=nr}
-C {lab_pin.sym} 20 -30 0 1 {name=p24 lab=vss}
-T {36 kohm on rppd (low TC) sets 2.3 uA from dVgs
-w 1u keeps the edge term under 1%; corners move it 10%} 110 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=p198 lab=nr1}
+C {sg13g2_pr/rppd.sym} 130 -60 0 0 {name=R1b w=1u l=34.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 130 -90 0 1 {name=p199 lab=nr1}
+C {lab_pin.sym} 130 -30 0 1 {name=p200 lab=nr2}
+C {sg13g2_pr/rppd.sym} 240 -60 0 0 {name=R1c w=1u l=34.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -90 0 1 {name=p201 lab=nr2}
+C {lab_pin.sym} 240 -30 0 1 {name=p202 lab=nr3}
+C {sg13g2_pr/rppd.sym} 350 -60 0 0 {name=R1d w=1u l=34.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 -90 0 1 {name=p203 lab=nr3}
+C {lab_pin.sym} 350 -30 0 1 {name=p24 lab=vss}
+T {R1, 36 kohm on rppd (low TC) sets 2.3 uA from dVgs
+w 1u keeps the edge term under 1%; corners move it 10%
+drawn as four straight 34.8u segments in series (R1a..R1d),
+the height the cell has beside its rows; the three extra pairs
+of heads add 210 ohm, which 0.8u less body takes back:
+36.26 kohm as the one 140u segment (rppd value formula)} 460 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MS4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=p25 lab=sh}
 C {lab_pin.sym} 1080 -400 0 0 {name=p26 lab=ms}
@@ -180,59 +192,6 @@ C {lab_pin.sym} 1680 750 0 0 {name=p98 lab=vbn}
 C {lab_pin.sym} 1720 780 0 1 {name=p99 lab=vss}
 C {lab_pin.sym} 1720 750 0 1 {name=p100 lab=vss}
 T {2 vbn units, 2.9 uA from the vbpc stack} 1810 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 0 {name=p101 lab=nb1}
-C {lab_pin.sym} 0 1130 0 0 {name=p102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1100 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 1070 0 0 {name=p103 lab=pb}
-C {lab_pin.sym} 150 1130 0 0 {name=p104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1100 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 300 1070 0 0 {name=p105 lab=nr}
-C {lab_pin.sym} 300 1130 0 0 {name=p106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 1100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 450 1070 0 0 {name=p107 lab=su}
-C {lab_pin.sym} 450 1130 0 0 {name=p108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 1070 0 0 {name=p109 lab=ms}
-C {lab_pin.sym} 600 1130 0 0 {name=p110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1100 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 750 1070 0 0 {name=p111 lab=vbn}
-C {lab_pin.sym} 750 1130 0 0 {name=p112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1100 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 900 1070 0 0 {name=p113 lab=vbp}
-C {lab_pin.sym} 900 1130 0 0 {name=p114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 1100 0 0 {name=C8 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1050 1070 0 0 {name=p115 lab=vbnc}
-C {lab_pin.sym} 1050 1130 0 0 {name=p116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1100 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1200 1070 0 0 {name=p117 lab=vbpc}
-C {lab_pin.sym} 1200 1130 0 0 {name=p118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1100 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1350 1070 0 0 {name=p119 lab=vdd}
-C {lab_pin.sym} 1350 1130 0 0 {name=p120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1220 0 0 {name=p121 lab=nrep}
-C {lab_pin.sym} 0 1280 0 0 {name=p122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1250 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 150 1220 0 0 {name=p123 lab=nrep1}
-C {lab_pin.sym} 150 1280 0 0 {name=p124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1250 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 1220 0 0 {name=p125 lab=nrep2}
-C {lab_pin.sym} 300 1280 0 0 {name=p126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 1250 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 450 1220 0 0 {name=p127 lab=nrep3}
-C {lab_pin.sym} 450 1280 0 0 {name=p128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1250 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 1220 0 0 {name=p129 lab=prep}
-C {lab_pin.sym} 600 1280 0 0 {name=p130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1250 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 750 1220 0 0 {name=p131 lab=prep1}
-C {lab_pin.sym} 750 1280 0 0 {name=p132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1250 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 1220 0 0 {name=p133 lab=prep2}
-C {lab_pin.sym} 900 1280 0 0 {name=p134 lab=vss}
-T {core nets 1 to 5 fF (short, inside the cell)
-outputs 15 to 30 fF (routes to two or three blocks)} 1500 1080 0 0 0.2 0.2 {}
 T {Enable inverters} 2200 -530 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MI1P l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -430 0 1 {name=p138 lab=vdd}
@@ -324,15 +283,3 @@ C {lab_pin.sym} 2920 600 0 0 {name=p187 lab=enb}
 C {lab_pin.sym} 2960 630 0 1 {name=p188 lab=vss}
 C {lab_pin.sym} 2960 600 0 1 {name=p189 lab=vss}
 T {vbnc to vss: NMOS cascodes off} 3050 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 1250 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1050 1220 0 0 {name=p190 lab=m2d}
-C {lab_pin.sym} 1050 1280 0 0 {name=p191 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1250 0 0 {name=C19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 1220 0 0 {name=p192 lab=sh}
-C {lab_pin.sym} 1200 1280 0 0 {name=p193 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1250 0 0 {name=C20 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1350 1220 0 0 {name=p194 lab=enb}
-C {lab_pin.sym} 1350 1280 0 0 {name=p195 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1250 0 0 {name=C21 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 1220 0 0 {name=p196 lab=enp}
-C {lab_pin.sym} 1500 1280 0 0 {name=p197 lab=vss}

@@ -1,0 +1,650 @@
+# Bias: beta multiplier reference, start-up, cascode-bias replicas, enable and power-down
+
+# place a MOS with its guard ring and both gate bars, lower left corner at x y
+proc bias_mos {name type x y w l nf args} {
+    device $name $type [snap $x] [snap $y] w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 viagate 0 {*}$args
+}
+
+# move an instance so that its lower left corner is at x y
+proc bias_move {inst x y} {
+    set box [bounds $inst]
+    select cell $inst
+    move e [expr {[snap $x] - [lindex $box 0]}]um
+    move n [expr {[snap $y] - [lindex $box 1]}]um
+    select clear
+}
+
+# one edge of an instance: left, bottom, right or top
+proc bias_edge {inst side} {
+    lindex [bounds $inst] [lsearch {left bottom right top} $side]
+}
+
+# position of a point label inside an instance
+# Magic reports a point label as a box one grid unit wide, so its lower left corner is taken.
+proc bias_label {inst name} {
+    findlabel $inst/$name
+    lrange [box values] 0 1
+}
+
+# x of every diffusion column, left to right as drawn (a flipped instance counts from its right)
+proc bias_columns {inst} {
+    global fingers
+    set names [expr {$fingers($inst) == 1 ? {D S} : {D0 S1}}]
+    set x0 [lindex [bias_label $inst [lindex $names 0]] 0]
+    set pitch [expr {[lindex [bias_label $inst [lindex $names 1]] 0] - $x0}]
+    set xs {}
+    for {set column 0} {$column <= $fingers($inst)} {incr column} {
+        lappend xs [snap [expr {$x0 + $column * $pitch}]]
+    }
+    return $xs
+}
+
+# x of every gate finger, halfway between columns
+proc bias_fingers {inst} {
+    set xs [bias_columns $inst]
+    set centres {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {lappend centres [expr {($a + $b) / 2.0}]}
+    return $centres
+}
+
+# y of the diffusion centre, of a gate bar (top or bottom), or of a guard ring side
+proc bias_middle {inst} {
+    global fingers
+    lindex [bias_label $inst [expr {$fingers($inst) == 1 ? "D" : "D0"}]] 1
+}
+
+proc bias_bar {inst side} {
+    set offset [expr {[lindex [bias_label $inst G] 1] - [bias_middle $inst]}]
+    expr {[bias_middle $inst] + ($side eq "top" ? $offset : -$offset)}
+}
+
+proc bias_ring {inst side} {
+    set y [lindex [bias_label $inst B] 1]
+    set inset [expr {$y - [bias_edge $inst bottom]}]
+    switch $side {
+        bottom {return [expr {[bias_edge $inst bottom] + $inset}]}
+        top {return [expr {[bias_edge $inst top] - $inset}]}
+        left {return [expr {[bias_edge $inst left] + $inset}]}
+        right {return [expr {[bias_edge $inst right] - $inset}]}
+    }
+}
+
+# place a row of MOS devices left to right from x, bottoms at y, each guard ring over one side of the last
+# specs: {name type w l nf flip}. Where neighbours differ in width, the narrower one leaves the contacts off
+# the shared side, so that no contact row partly overlaps another cell's. Returns the right edge.
+proc bias_row {x y specs} {
+    set count [llength $specs]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $specs $k] name type w l nf flip
+        set left 1
+        set right 1
+        if {$k > 0 && [lindex $specs [expr {$k - 1}] 2] > $w} {set left 0}
+        if {$k < $count - 1 && [lindex $specs [expr {$k + 1}] 2] > $w} {set right 0}
+        if {$flip} {lassign [list $left $right] right left}
+        bias_mos $name $type 0 $y $w $l $nf glc $left grc $right
+        if {$flip} {
+            select cell $name
+            sideways
+            select clear
+        }
+        bias_move $name $x $y
+        set inset [expr {[lindex [bias_label $name B] 1] - [bias_edge $name bottom]}]
+        set x [expr {[bias_edge $name right] - 2 * $inset}]
+    }
+    return [expr {$x + 2 * $inset}]
+}
+
+# via1 on a gate bar or guard ring, with pads small enough for the gap between them
+proc bias_contact {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal1 from each column at xs to a gate bar, for a device whose gate is its drain
+proc bias_diode {inst xs side} {
+    set bar [bias_bar $inst $side]
+    set sign [expr {$bar > [bias_middle $inst] ? 1 : -1}]
+    foreach x $xs {
+        rect m1 [expr {$x - 0.18}] [expr {$bar - $sign * 0.42}] [expr {$x + 0.18}] [expr {$bar + $sign * 0.08}]
+    }
+}
+
+# metal2 from y1 to y2 at each x, landing on a via2 at y2
+proc bias_drop {xs y1 y2 {width 0.2}} {
+    foreach x $xs {
+        rect m2 [expr {$x - $width / 2}] [expr {min($y1, $y2)}] [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
+        via via2 $x $y2
+    }
+}
+
+# metal2 from y1 to y2 at each x, with no via
+proc bias_run {xs y1 y2 {width 0.2}} {
+    foreach x $xs {rect m2 [expr {$x - $width / 2}] [expr {min($y1, $y2)}] [expr {$x + $width / 2}] [expr {max($y1, $y2)}]}
+}
+
+# horizontal metal3 line at y over all the given x
+proc bias_line {y xs} {
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
+}
+
+# vertical metal4 line at x from y1 to y2, with a via3 at each given y
+proc bias_trunk {x y1 y2 ys} {
+    rect m4 [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.2}]
+    foreach y $ys {via via3 $x $y}
+}
+
+# metal2 from a column to a guard ring side, with a via1 on the ring
+proc bias_to_ring {inst x side} {
+    set ring [bias_ring $inst $side]
+    set y [expr {$side eq "top" ? $ring + 0.05 : $ring - 0.05}]
+    bias_contact $x $y
+    bias_run $x [bias_middle $inst] $y 0.3
+}
+
+# a gate contact on a finger's bar, with a metal2 drop to a via2 at y
+proc bias_gate {inst finger side y} {
+    set x [lindex [bias_fingers $inst] $finger]
+    set bar [bias_bar $inst $side]
+    bias_contact $x $bar
+    bias_drop $x $bar $y 0.3
+    return $x
+}
+
+# metal1 link at x between two guard ring sides or a ring and a rail
+proc bias_link {x y1 y2} {
+    rect m1 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+}
+
+
+# via2 and via3 stacked on a column's metal2 at x y, so a metal4 line at x takes the column
+proc bias_stack {x y} {
+    via via2 $x $y
+    via via3 $x $y
+}
+
+# a gate contact that drops to a metal3 line at y, which runs to a metal4 riser at x riser
+proc bias_gate_to_riser {inst finger side y riser} {
+    set x [bias_gate $inst $finger $side $y]
+    bias_line $y [list $x $riser]
+    via via3 $riser $y
+}
+
+# tie a one-finger dummy to its guard ring: both columns and the gate bars
+proc bias_dummy {inst} {
+    lassign [bias_columns $inst] a b
+    set columns [lsort -real [list $a $b]]
+    set y [bias_middle $inst]
+    rect m1 [bias_ring $inst left] [expr {$y - 0.4}] [lindex $columns 0] [expr {$y + 0.4}]
+    rect m1 [lindex $columns 1] [expr {$y - 0.4}] [bias_ring $inst right] [expr {$y + 0.4}]
+    set x [lindex [bias_fingers $inst] 0]
+    rect m1 [expr {$x - 0.1}] [bias_bar $inst top] [expr {$x + 0.1}] [bias_ring $inst top]
+    rect m1 [expr {$x - 0.1}] [bias_ring $inst bottom] [expr {$x + 0.1}] [bias_bar $inst bottom]
+}
+
+# label an inner net on a small patch of metal drawn in this cell, so the label has paint of its own
+proc bias_name {net layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    net_label $net $layer $x $y
+}
+
+proc draw_bias {} {
+    load bias
+    set height 64.0
+    set rail 2.0
+    set left 2.0
+
+    # --- placement ---
+
+    # beta multiplier pair on the vss rail, K = 8: M1's two fingers between the halves of M2, which are
+    # mirror images, so that both devices centre on M1's drain; a dummy finger at each end
+    set right [bias_row $left 2.3 {
+        {dn1 sg13_lv_nmos 4 2 1 0}
+        {m2a sg13_lv_nmos 4 2 8 0}
+        {m1 sg13_lv_nmos 4 2 2 0}
+        {m2b sg13_lv_nmos 4 2 8 1}
+        {dn2 sg13_lv_nmos 4 2 1 1}
+    }]
+    set width [snap [expr {$right + $left}]]
+
+    # PMOS mirror units under the vdd rail, sharing source columns: M4, the M3 diode and M5 on pb,
+    # M8's diode and M11 on vbp. Each unit is two fingers about one drain, the finest split that
+    # two fingers allow, so each diode sits beside its copies. Then the PMOS replica: the three
+    # series source fingers M17..M19 in one diffusion beside the replica cascode M10.
+    set row [expr {$height - 2.3 - 10.1}]
+    bias_row 9.0 $row {
+        {dp1 sg13_lv_pmos 8 2 1 0}
+        {mpb sg13_lv_pmos 8 2 6 0}
+        {mvbp sg13_lv_pmos 8 2 4 0}
+        {dp2 sg13_lv_pmos 8 2 1 1}
+        {m1719 sg13_lv_pmos 8 2 3 0}
+        {m10 sg13_lv_pmos 5 1 3 0}
+    }
+
+    # reference resistor: four straight 34.8 um segments, their rings overlapped into one, joined by
+    # metal2 at alternate ends so that both ends of the chain sit at the bottom, nr over M2's sources
+    # and the foot on vss. One instance of four (nx 4) would put the segments 0.48 um apart, closer
+    # than EXTBlock's 0.31 um space allows once each is covered 0.18 um beyond.
+    set x 0.3
+    foreach inst {r1a r1b r1c r1d} {
+        device $inst rppd $x 9.4 w 1 l 34.8 bar 0
+        set inset [expr {[lindex [bias_label $inst B] 1] - [bias_edge $inst bottom]}]
+        set x [expr {[bias_edge $inst right] - 2 * $inset}]
+    }
+
+    # NMOS replica: the cascode replica M12 (5u/1u fingers, as the summing cascodes) beside the four
+    # series sink fingers M13..M16 in one diffusion; then the vbn diode M6 and its copies M7 and M9
+    bias_row 10.0 11.6 {
+        {m12 sg13_lv_nmos 5 1 3 0}
+        {m1316 sg13_lv_nmos 4 4 4 0}
+        {m6 sg13_lv_nmos 4 2 2 0}
+        {m7 sg13_lv_nmos 4 2 2 0}
+        {m9 sg13_lv_nmos 4 2 2 0}
+    }
+
+    # small NMOS: start-up MS3 and MS1, the clamps, the inverters' NMOS halves
+    bias_row 10.0 24.5 {
+        {ms3 sg13_lv_nmos 1 1 1 0}
+        {ms1 sg13_lv_nmos 0.5 1 1 0}
+        {mc3 sg13_lv_nmos 0.3 1 1 0}
+        {mc2 sg13_lv_nmos 0.3 1 1 0}
+        {mc4 sg13_lv_nmos 0.3 1 1 0}
+        {mc5 sg13_lv_nmos 0.3 1 1 0}
+        {mi1n sg13_lv_nmos 0.5 1 1 0}
+        {mi2n sg13_lv_nmos 0.5 1 1 0}
+    }
+
+    # small PMOS over them, each inverter half and the clamps that share a gate line on one column
+    set x [expr {[bias_edge mc3 left]}]
+    bias_row $x 33.2 {
+        {mh2 sg13_lv_pmos 0.5 1 1 0}
+        {mc1 sg13_lv_pmos 1 1 1 0}
+        {mc6 sg13_lv_pmos 1 1 1 0}
+        {mc7 sg13_lv_pmos 1 1 1 0}
+        {mi1p sg13_lv_pmos 3 1 1 0}
+        {mi2p sg13_lv_pmos 3 1 1 0}
+    }
+
+    # M2's header in a well of its own on pb, right of the small rows
+    bias_mos mh1 sg13_lv_pmos 37.5 24.5 8 0.5 2
+
+    # start-up pull-up: MS2 under MS4, rings shared, under the mirror row
+    # At w 0.15 the generator's gate bars come within 0.12 um of the column pads; 0.34 um from gate to
+    # poly contact keeps metal1 apart.
+    bias_mos ms2 sg13_lv_pmos 10 46.5 0.15 40 1 gate_to_polycont 0.34
+    set inset [expr {[lindex [bias_label ms2 B] 1] - [bias_edge ms2 bottom]}]
+    bias_mos ms4 sg13_lv_pmos 10 [expr {[bias_edge ms2 top] - 2 * $inset}] 0.15 40 1 gate_to_polycont 0.34
+
+    # --- rails and supply ties ---
+
+    foreach y0 [list 0 [expr {$height - $rail}]] {
+        rect m1 0 $y0 $width [expr {$y0 + $rail}]
+        rect m2 0 $y0 $width [expr {$y0 + $rail}]
+    }
+    for {set x 1.5} {$x <= $width - 1.5} {set x [expr {$x + 1.0}]} {
+        via via1 $x 0.6
+        via via1 $x [expr {$height - 0.6}]
+    }
+
+    # bottom row ring to vss, top row ring to vdd
+    set ring [bias_ring m2a bottom]
+    for {set x 3.0} {$x < $width - 3.0} {set x [expr {$x + 4.0}]} {bias_link $x 1.0 $ring}
+    set ring [bias_ring mpb top]
+    for {set x 10.0} {$x < [bias_edge m1719 right] - 1.0} {set x [expr {$x + 4.0}]} {bias_link $x $ring [expr {$height - 1.0}]}
+    bias_link [expr {[bias_ring m10 right] - 0.6}] [bias_ring m10 top] [expr {$height - 1.0}]
+
+    # middle NMOS rings down to the ring below: resistor and replica row to the bottom row, small row to the replica row
+    foreach x {3.0 5.0} {bias_link $x [bias_ring dn1 top] [bias_ring r1a bottom]}
+    foreach x {10.6 35.2 49.8} {bias_link $x [bias_ring m2a top] [bias_ring m12 bottom]}
+    bias_link 10.6 [bias_ring m12 top] [bias_ring mc4 bottom]
+    bias_link 20.3 [bias_ring m1316 top] [bias_ring mc4 bottom]
+
+    # PMOS rings up: start-up pair to the mirror row, small row to the start-up pair
+    # The wells are joined across the gap between the two upper rows.
+    foreach x {14.0 45.0} {bias_link $x [bias_ring ms4 top] [bias_ring mpb bottom]}
+    rect nwell [bias_edge ms4 left] [expr {[bias_edge ms4 top] - 0.5}] [bias_edge ms4 right] [expr {[bias_edge mpb bottom] + 0.5}]
+    bias_link [expr {[bias_ring mi2p right] - 0.5}] [bias_ring mi2p top] [bias_ring ms2 bottom]
+
+    # dummies to their rings
+    foreach inst {dn1 dn2 dp1 dp2} {bias_dummy $inst}
+
+    # --- beta multiplier ---
+
+    # M1: drain to its gate bars, sources to the ring
+    lassign [bias_columns m1] m1s1 m1d m1s2
+    bias_diode m1 $m1d top
+    foreach x [list $m1s1 $m1s2] {bias_to_ring m1 $x bottom}
+
+    # M2: sources (even columns) on the nr strap, drains (odd columns) on the m2d strap
+    set nr_y [expr {[bias_middle m2a] - 1.0}]
+    set m2d_y [expr {[bias_middle m2a] + 1.0}]
+    set sources {}
+    set drains {}
+    foreach inst {m2a m2b} {
+        foreach {s d} [bias_columns $inst] {
+            lappend sources $s
+            if {$d ne ""} {lappend drains $d}
+        }
+    }
+    set r1_nr [bias_label r1a R2]
+    strap [lsort -real $sources] $nr_y
+    bias_line $nr_y [concat $sources [lindex $r1_nr 0]]
+    strap [lsort -real $drains] $m2d_y
+    net_label nr m3 [expr {[lindex $sources 0] + 1.2}] $nr_y
+    net_label m2d m3 [expr {[lindex $drains 0] + 1.2}] $m2d_y
+
+    # nr up to the first resistor segment on metal3
+    lassign $r1_nr x y
+    via via2 $x $y
+    rect m3 [expr {$x - 0.15}] $nr_y [expr {$x + 0.15}] $y
+
+    # the gate line nb1 over the bottom row, one contact on each gate bar
+    set nb1_low [expr {[bias_edge m2a top] + 1.0}]
+    set gates {}
+    lappend gates [bias_gate m2a 7 top $nb1_low]
+    lappend gates [bias_gate m1 0 top $nb1_low]
+    lappend gates [bias_gate m2b 7 top $nb1_low]
+
+    # --- reference resistor ---
+
+    # join the segments: tops of 0 and 1, bottoms of 1 and 2, tops of 2 and 3
+    foreach {a b head net} {r1a r1b R1 nr1 r1b r1c R2 nr2 r1c r1d R1 nr3} {
+        lassign [bias_label $a $head] xa y
+        lassign [bias_label $b $head] xb
+        rect m2 [expr {$xa - 0.43}] [expr {$y - 0.185}] [expr {$xb + 0.43}] [expr {$y + 0.185}]
+        net_label $net m2 [expr {($xa + $xb) / 2.0}] $y
+    }
+    # R1's lower end on vss: the last segment's foot to the resistor's ring
+    lassign [bias_label r1d R2] x y
+    bias_contact $x [expr {[bias_ring r1d bottom] - 0.05}]
+    bias_run $x [expr {[bias_ring r1d bottom] - 0.05}] $y 0.3
+
+    # --- channel levels ---
+
+    # over the replica row (C), between the small rows (T), between the small PMOS and the start-up pair (E)
+    set c1 [expr {[bias_edge m12 top] + 0.9}]
+    set c2 [expr {$c1 + 0.8}]
+    set c3 [expr {$c2 + 0.8}]
+    for {set k 1} {$k <= 7} {incr k} {set t$k [expr {[bias_edge ms3 top] + 0.4 + 0.8 * $k}]}
+    set e1 [expr {[bias_edge mi1p top] + 0.9}]
+    set e2 [expr {$e1 + 0.8}]
+    set su $t1
+    set nb1 $t2
+    set enb $t3
+    set pb $t4
+
+    # --- metal4 verticals: the port risers and the inner trunks ---
+
+    # risers over the mirror drains they take: vbn on M5, vbp on M8, vbnc on M11, vbpc on M10
+    set mpb_columns [bias_columns mpb]
+    set mvbp_columns [bias_columns mvbp]
+    set nb1_x [lindex $mpb_columns 1]
+    set pb_x [lindex $mpb_columns 3]
+    set vbn_x [lindex $mpb_columns 5]
+    set vbp_x [lindex $mvbp_columns 1]
+    set vbnc_x [lindex $mvbp_columns 3]
+    set vbpc_x [lindex [bias_columns m10] 1]
+    # the enable risers between and beside them, 2 um or more apart centre to centre
+    set en_x [snap [expr {$vbn_x - 2.05}]]
+    set enb_x [snap [expr {($vbn_x + $vbp_x) / 2.0}]]
+    set enp_x [snap [expr {($vbp_x + $vbnc_x) / 2.0}]]
+    set su_x [lindex [bias_columns ms2] 0]
+    set sh_x [expr {$su_x + 1.6}]
+    set m2d_x [lindex [bias_columns mh1] 1]
+
+    # --- mirror row ---
+
+    set tap [expr {[bias_middle mpb] - 1.6}]
+    foreach inst {mpb mvbp} {
+        foreach {s d} [bias_columns $inst] {bias_to_ring $inst $s top}
+    }
+    bias_diode mpb [lindex $mpb_columns 3] bottom
+    bias_diode mvbp [lindex $mvbp_columns 1] bottom
+    foreach x [list $nb1_x $pb_x $vbn_x $vbp_x $vbnc_x] {bias_stack $x $tap}
+
+    # PMOS replica: M17 source to the ring, prep strap, both gate bars joined, M10 drains to the bar
+    lassign [bias_columns m1719] vdd_col prep2_col prep1_col prep_col
+    lassign [bias_columns m10] a b c d
+    bias_to_ring m1719 $vdd_col top
+    bias_diode m10 [list $b $d] bottom
+    set prep_y [expr {[bias_middle m10] - 1.8}]
+    strap [list $prep_col $a $c] $prep_y
+    net_label prep m3 [expr {($prep_col + $a) / 2.0}] $prep_y
+    bias_name prep2 m2 $prep2_col [bias_middle m1719]
+    bias_name prep1 m2 $prep1_col [bias_middle m1719]
+    set bar [bias_bar m10 bottom]
+    set xa [lindex [bias_fingers m1719] end]
+    set xb [lindex [bias_fingers m10] 0]
+    foreach x [list $xa $xb] {
+        bias_contact $x $bar
+        via via2 $x $bar
+    }
+    bias_line $bar [list $xa $xb]
+    bias_stack $vbpc_x [expr {[bias_middle m10] + 1.3}]
+
+    # --- start-up pull-up ---
+
+    # fill the columns' pads to metal1 area
+    foreach inst {ms2 ms4} {
+        foreach x [bias_columns $inst] {
+            rect m1 [expr {$x - 0.19}] [expr {[bias_middle $inst] - 0.15}] [expr {$x + 0.19}] [expr {[bias_middle $inst] + 0.15}]
+        }
+    }
+    lassign [bias_columns ms2] su_col ms_col
+    # ms: MS2's source up to MS4's drain, MS4 a diode
+    bias_run $ms_col [bias_middle ms2] [bias_middle ms4] 0.3
+    bias_diode ms4 $ms_col top
+    net_label ms m2 $ms_col [expr {([bias_middle ms2] + [bias_middle ms4]) / 2.0}]
+    # su: MS2's drain onto the su trunk
+    bias_stack $su_col [bias_middle ms2]
+    # sh: MS4's source to the sh trunk
+    set y [bias_middle ms4]
+    via via2 $su_col $y
+    bias_line $y [list $su_col $sh_x]
+    via via3 $sh_x $y
+    # MS2's gate on nb1
+    set x $nb1_x
+    set y [expr {[bias_edge ms2 bottom] - 0.4}]
+    bias_contact $x [bias_bar ms2 bottom]
+    bias_drop $x [bias_bar ms2 bottom] $y 0.3
+    via via3 $x $y
+    set nb1_high $y
+
+    # --- replica and diode row ---
+
+    # M12: drains to its gate bar, sources and the first sink finger on the nrep strap
+    lassign [bias_columns m12] a b c d
+    bias_diode m12 [list $a $c] top
+    set nrep_y [expr {[bias_middle m1316] - 1.4}]
+    lassign [bias_columns m1316] n0 n1 n2 n3 n4
+    strap [list $b $d $n0] $nrep_y
+    net_label nrep m3 [expr {($d + $n0) / 2.0}] $nrep_y
+    bias_name nrep1 m2 $n1 [bias_middle m1316]
+    bias_name nrep2 m2 $n2 [bias_middle m1316]
+    bias_name nrep3 m2 $n3 [bias_middle m1316]
+    bias_to_ring m1316 $n4 bottom
+    # vbnc line over the replica: both gate bars to the vbnc riser
+    set xs [list [bias_gate m12 0 top $c1] [bias_gate m1316 1 top $c1] $vbnc_x]
+    bias_line $c1 $xs
+    via via3 $vbnc_x $c1
+    # M6 a diode; M6, M7 and M9 sources to the ring; their gates on the vbn line
+    foreach inst {m6 m7 m9} {
+        lassign [bias_columns $inst] s d s2
+        foreach x [list $s $s2] {bias_to_ring $inst $x bottom}
+    }
+    bias_diode m6 [lindex [bias_columns m6] 1] top
+    set xs [list $vbn_x [bias_gate m6 1 top $c2] [bias_gate m7 0 top $c2] [bias_gate m9 0 top $c2]]
+    bias_line $c2 $xs
+    via via3 $vbn_x $c2
+    # M7's drain to the vbp riser, M9's drain to the vbpc riser
+    set x [lindex [bias_columns m7] 1]
+    bias_drop $x [bias_middle m7] $c3
+    bias_line $c3 [list $x $vbp_x]
+    via via3 $vbp_x $c3
+    set x [lindex [bias_columns m9] 1]
+    bias_drop $x [bias_middle m9] $c1
+    bias_line $c1 [list $x $vbpc_x]
+    via via3 $vbpc_x $c1
+
+    # --- small rows ---
+
+    # fill the 0.3 um clamps' column pads to metal1 area, clear of their gate bars
+    foreach inst {mc2 mc3 mc4 mc5} {
+        foreach x [bias_columns $inst] {
+            rect m1 [expr {$x - 0.21}] [expr {[bias_middle $inst] - 0.11}] [expr {$x + 0.21}] [expr {[bias_middle $inst] + 0.11}]
+        }
+    }
+
+    # sources to the rings: NMOS to vss below, PMOS to vdd above
+    foreach inst {ms3 ms1 mc3 mc2 mc4 mc5 mi1n mi2n} {bias_to_ring $inst [lindex [bias_columns $inst] 1] bottom}
+    foreach inst {mh2 mc1 mc6 mc7 mi1p mi2p} {bias_to_ring $inst [lindex [bias_columns $inst] 1] top}
+
+    # su: MS3's and MC3's drains, on the su trunk
+    set xs [list $su_x]
+    foreach inst {ms3 mc3} {
+        set x [lindex [bias_columns $inst] 0]
+        bias_drop $x [bias_middle $inst] $su
+        lappend xs $x
+    }
+    bias_line $su $xs
+    via via3 $su_x $su
+    net_label su m3 [expr {$su_x + 1.0}] $su
+
+    # MS1's gate on su
+    bias_gate ms1 0 top $su
+
+    # nb1: MS3's gate and MC2's drain, on the nb1 trunk
+    set xs [list [bias_gate ms3 0 top $nb1] $nb1_x]
+    set x [lindex [bias_columns mc2] 0]
+    bias_drop $x [bias_middle mc2] $nb1
+    lappend xs $x
+    bias_line $nb1 $xs
+    via via3 $nb1_x $nb1
+
+    # pb: MS1's and MC1's drains and MH1's sources and well, on the pb trunk
+    set xs [list $pb_x]
+    set x [lindex [bias_columns ms1] 0]
+    bias_drop $x [bias_middle ms1] $pb
+    lappend xs $x
+    set x [lindex [bias_columns mc1] 0]
+    bias_drop $x [bias_middle mc1] $pb
+    lappend xs $x
+    lassign [bias_columns mh1] a b c
+    foreach x [list $a $c] {via via2 $x $pb}
+    lappend xs $a $c
+    bias_to_ring mh1 $a bottom
+    bias_line $pb $xs
+    via via3 $pb_x $pb
+    net_label pb m3 [expr {$pb_x + 1.0}] $pb
+
+    # vbn, vbnc: clamp drains MC4 and MC5 to their risers
+    set x [lindex [bias_columns mc4] 0]
+    bias_drop $x [bias_middle mc4] $t1
+    bias_line $t1 [list $x $vbn_x]
+    via via3 $vbn_x $t1
+    set x [lindex [bias_columns mc5] 0]
+    bias_drop $x [bias_middle mc5] $t2
+    bias_line $t2 [list $x $vbnc_x]
+    via via3 $vbnc_x $t2
+
+    # vbp, vbpc: clamp drains MC6 and MC7 to their risers
+    set x [lindex [bias_columns mc6] 0]
+    bias_drop $x [bias_middle mc6] $t5
+    bias_line $t5 [list $x $vbp_x]
+    via via3 $vbp_x $t5
+    set x [lindex [bias_columns mc7] 0]
+    bias_drop $x [bias_middle mc7] $t6
+    bias_line $t6 [list $x $vbpc_x]
+    via via3 $vbpc_x $t6
+
+    # inverters: drains and gates joined on one metal2 column each, NMOS top to PMOS bottom
+    foreach {n p} {mi1n mi1p mi2n mi2p} {
+        set x [lindex [bias_columns $n] 0]
+        bias_run $x [bias_middle $n] [bias_middle $p]
+        set g [lindex [bias_fingers $n] 0]
+        bias_contact $g [bias_bar $n top]
+        bias_contact $g [bias_bar $p bottom]
+        bias_run $g [bias_bar $n top] [bias_bar $p bottom] 0.3
+    }
+    lassign [bias_columns mi1n] enb_col
+    lassign [bias_fingers mi1n] en_col
+    lassign [bias_columns mi2n] enp_col
+    lassign [bias_fingers mi2n] enb_gate
+
+    # en: the first inverter's gates to the en riser, on the top level, free over that span
+    via via2 $en_col $t7
+    bias_line $t7 [list $en_col $en_x]
+    via via3 $en_x $t7
+
+    # enp: the second inverter's drains to the enp riser
+    via via2 $enp_col $t1
+    bias_line $t1 [list $enp_col $enp_x]
+    via via3 $enp_x $t1
+
+    # enb: the first inverter's drains, the second's gates, the NMOS clamps' gates and MH2's gate
+    set xs [list $enb_col $enb_gate $enb_x]
+    foreach x [list $enb_col $enb_gate] {via via2 $x $enb}
+    via via3 $enb_x $enb
+    set mc3_gate [lindex [bias_fingers mc3] 0]
+    bias_contact $mc3_gate [bias_bar mc3 top]
+    bias_contact $mc3_gate [bias_bar mh2 bottom]
+    bias_run $mc3_gate [bias_bar mc3 top] [bias_bar mh2 bottom] 0.3
+    lappend xs $mc3_gate
+    # MH2's and MC3's gates on enb
+    via via2 $mc3_gate $enb
+    # MC2's gate on enb
+    bias_gate mc2 0 top $enb
+    foreach inst {mc4 mc5} {lappend xs [bias_gate $inst 0 top $enb]}
+    bias_line $enb $xs
+
+    # enp: PMOS clamp gates MC1, MC6, MC7 above the small PMOS row
+    set xs [list $enp_x]
+    foreach inst {mc1 mc6 mc7} {lappend xs [bias_gate $inst 0 top $e1]}
+    bias_line $e1 $xs
+    via via3 $enp_x $e1
+
+    # sh: MH2's drain up to the sh trunk
+    set x [lindex [bias_columns mh2] 0]
+    bias_drop $x [bias_middle mh2] $e2
+    bias_line $e2 [list $x $sh_x]
+    via via3 $sh_x $e2
+    net_label sh m3 [expr {($x + $sh_x) / 2.0}] $e2
+
+    # MH1: drain on the m2d trunk, gate up to the enb riser
+    set y [expr {[bias_middle mh1] - 3.0}]
+    bias_stack $m2d_x $y
+    set g [lindex [bias_fingers mh1] 0]
+    set bar [bias_bar mh1 top]
+    rect m1 [expr {$g - 0.15}] [expr {$bar - 0.105}] [expr {$g + 0.15}] [expr {$bar + 0.105}]
+    rect via1 [expr {$g - 0.1}] [expr {$bar - 0.1}] [expr {$g + 0.1}] [expr {$bar + 0.1}]
+    rect m2 [expr {$g - 0.1}] [expr {$bar - 0.15}] [expr {$g + 0.1}] $e2
+    via via2 $g $e2
+    bias_line $e2 [list $enb_x $g]
+    via via3 $enb_x $e2
+
+    # nb1 low line on the bottom row's gates, trunk at nb1_x
+    bias_line $nb1_low [concat $gates $nb1_x]
+    net_label nb1 m3 [expr {$nb1_x + 1.0}] $nb1_low
+
+    # --- metal4 ---
+
+    bias_trunk $nb1_x $nb1_low $tap [list $nb1_low $nb1 $tap]
+    bias_trunk $pb_x $pb $tap [list $pb]
+    bias_trunk $su_x $su [bias_middle ms2] {}
+    bias_trunk $sh_x $e2 [bias_middle ms4] {}
+    bias_trunk $m2d_x $m2d_y [expr {[bias_middle mh1] - 3.0}] [list $m2d_y]
+
+    # ports in cell order, each from its lowest connection to the top edge
+    port_riser vbn $vbn_x $c2 [expr {$c2 - 0.25}] $height
+    port_riser vbnc $vbnc_x $c1 [expr {$c1 - 0.25}] $height
+    port_riser vbp $vbp_x $c3 [expr {$c3 - 0.25}] $height
+    port_riser vbpc $vbpc_x $c1 [expr {$c1 - 0.25}] $height
+    port_riser en $en_x $t7 [expr {$t7 - 0.25}] $height
+    port_riser enb $enb_x $enb [expr {$enb - 0.25}] $height
+    port_riser enp $enp_x $t1 [expr {$t1 - 0.25}] $height
+    port_label vdd m2 [expr {$width / 2}] [expr {$height - 1.0}]
+    port_label vss m2 [expr {$width / 2}] 1.0
+    puts "bias: $width um wide, $height um tall"
+    foreach net {vbn vbnc vbp vbpc en enb enp} {puts "bias: riser $net at x [set ${net}_x]"}
+}
