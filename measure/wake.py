@@ -3,12 +3,9 @@
 import numpy as np
 
 from .data import MeasureError, command_line, read_wrdata, report
-from .startup import REFERENCE_TOLERANCE, last_exit, read_running
+from .startup import REFERENCE_TOLERANCE, STARTUP_OFF, last_exit, read_running
 
 BAND = 1e-3
-
-# su under 50 mV leaves the start-up device xms1 (0.5u/1u) under 1% of the reference current at ff_hot
-STARTUP_OFF = 0.05
 
 
 def enable_rise(time, supply, enable):
