@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch sigma power-down plots views model-records clean
+.PHONY: all netlist layout layout-rules antenna picture model results test pytest signoff headroom crossings nqs mismatch sigma power-down plots views model-records clean
 
 all: results
 
@@ -50,7 +50,7 @@ results: netlist layout model
 	@echo "results: build/results-tt.md"
 
 # measurement tests, then the whole sign-off on every configuration
-test: pytest layout-rules signoff
+test: pytest layout-rules antenna signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +58,12 @@ pytest:
 # substrate-tie distance and wide-metal spacing on the built core
 layout-rules: layout
 	$(PYTHON) -m measure.layout_rules build/layout/core.gds
+
+# the kit's antenna deck on the built layout, report and KLayout's output in build/antenna
+ANTENNA_GDS ?= build/layout/core.gds
+
+antenna: layout
+	$(PYTHON) -m measure.antenna $(ANTENNA_GDS) --out build/antenna
 
 signoff: netlist layout model
 	@status=0; for config in $(CONFIGS); do \

@@ -1,0 +1,1 @@
+raise "deck stopped on purpose"

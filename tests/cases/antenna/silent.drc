@@ -1,0 +1,1 @@
+puts "this deck writes no report"
