@@ -164,13 +164,6 @@ proc bias_stack {x y} {
     via via3 $x $y
 }
 
-# a gate contact that drops to a metal3 line at y, which runs to a metal4 riser at x riser
-proc bias_gate_to_riser {inst finger side y riser} {
-    set x [bias_gate $inst $finger $side $y]
-    bias_line $y [list $x $riser]
-    via via3 $riser $y
-}
-
 # tie a one-finger dummy to its guard ring: both columns and the gate bars
 proc bias_dummy {inst} {
     lassign [bias_columns $inst] a b
@@ -449,7 +442,6 @@ proc draw_bias {} {
     bias_contact $x [bias_bar ms2 bottom]
     bias_drop $x [bias_bar ms2 bottom] $y 0.3
     via via3 $x $y
-    set nb1_high $y
 
     # --- replica and diode row ---
 
