@@ -21,19 +21,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ does not define .subckt $*"; rm -f $@; exit 1; }
 
-# draw the core and its three blocks in Magic, then add EXTBlock over the rppd resistors
-LAYOUT_CELLS := inpairs summing classab core
+# draw the whole buffer and every cell in it in Magic, then add EXTBlock over the rppd resistors
+LAYOUT_CELLS := bias inpairs summing classab core rropamp tolrailbuffer
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+TOP_GDS := build/layout/tolrailbuffer.gds
 
-layout: build/layout/core.gds
+layout: $(TOP_GDS)
 
-build/layout/core.gds: $(wildcard layout/*.tcl) layout/extblock.py
+$(TOP_GDS): $(wildcard layout/*.tcl) layout/extblock.py
 	@mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/core.tcl
+	cd build/layout && $(MAGIC) ../../layout/build.tcl
 	@for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/extblock.py build/layout/$$cell.gds || exit 1; done
 
-# picture of the core for the documents, generated from the built GDS
+# pictures of the whole buffer and of the core for the documents, generated from the built GDS
 picture: layout
+	$(PYTHON) layout/render.py $(TOP_GDS) doc/tolrailbuffer.png 1200
 	$(PYTHON) layout/render.py build/layout/core.gds doc/core.png 1200
 
 # compile the Verilog-A model that the model bench fits
@@ -55,15 +57,13 @@ test: pytest layout-rules antenna signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# substrate-tie distance and wide-metal spacing on the built core
+# substrate-tie distance and wide-metal spacing on the whole buffer
 layout-rules: layout
-	$(PYTHON) -m measure.layout_rules build/layout/core.gds
+	$(PYTHON) -m measure.layout_rules $(TOP_GDS)
 
-# the kit's antenna deck on the built layout, report and KLayout's output in build/antenna
-ANTENNA_GDS ?= build/layout/core.gds
-
+# the kit's antenna deck on the whole buffer, report and KLayout's output in build/antenna
 antenna: layout
-	$(PYTHON) -m measure.antenna $(ANTENNA_GDS) --out build/antenna
+	$(PYTHON) -m measure.antenna $(TOP_GDS) --out build/antenna
 
 signoff: netlist layout model
 	@status=0; for config in $(CONFIGS); do \

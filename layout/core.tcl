@@ -1,9 +1,5 @@
 # Amplifier core: inpairs, summing and classab with their joining wires
 
-set here [file dirname [file normalize [info script]]]
-source $here/common.tcl
-foreach block {inpairs summing classab} {source $here/$block.tcl}
-
 # ports of each block that rise to the channel, as in the schematics
 set block_ports {
     inpairs {inp inn vbn vbp nd1 nd2 pd1 pd2}
@@ -23,92 +19,79 @@ proc port_x {inst net} {
     return [lindex [label_centre $inst $net] 0]
 }
 
-# draw the blocks, then place them side by side with their rails abutting
-drc off
-draw_inpairs
-draw_summing
-draw_classab
-load core
-set x 0
-set top 0
-foreach block {inpairs summing classab} {
-    box ${x}um 0um ${x}um 0um
-    getcell $block
-    identify x$block
-    set inst($block) x$block
-    set edges [bounds $inst($block)]
-    set left($block) [lindex $edges 0]
-    set right($block) [lindex $edges 2]
-    set height($block) [lindex $edges 3]
-    set top [expr {max($top, $height($block))}]
-    set x $right($block)
-}
-set width $x
-puts "core: blocks placed, $width um wide, tallest block $top um"
+# draw the core from its three drawn blocks
+proc draw_core {} {
+    global block_ports rows core_ports track_width track_pitch channel_gap core_row
 
-# raise each block's vdd rail to the tallest one with Metal2
-foreach block {inpairs summing classab} {
-    if {$height($block) < $top} {
-        rect m2 $left($block) [expr {$height($block) - 2}] $right($block) $top
+    # place the blocks side by side with their rails abutting
+    load core
+    set x 0
+    set top 0
+    foreach block {inpairs summing classab} {
+        box ${x}um 0um ${x}um 0um
+        getcell $block
+        identify x$block
+        set inst($block) x$block
+        set edges [bounds $inst($block)]
+        set left($block) [lindex $edges 0]
+        set right($block) [lindex $edges 2]
+        set height($block) [lindex $edges 3]
+        set top [expr {max($top, $height($block))}]
+        set x $right($block)
     }
-}
+    set width $x
+    puts "core: blocks placed, $width um wide, tallest block $top um"
 
-# find every riser, then run the channel rows on Metal5
-set row_y [expr {$top + $channel_gap}]
-set channel_top [expr {$row_y + [llength $rows] * $track_pitch + $channel_gap}]
-foreach row $rows {
-    foreach net $row {
-        set xs {}
-        foreach block {inpairs summing classab} {
-            if {[lsearch [dict get $block_ports $block] $net] < 0} continue
-            set riser [port_x $inst($block) $net]
-            rect m4 [expr {$riser - $track_width/2}] $height($block) [expr {$riser + $track_width/2}] [expr {$row_y + 0.2}]
-            via via4 $riser $row_y
-            lappend xs $riser
+    # raise each block's vdd rail to the tallest one with Metal2
+    foreach block {inpairs summing classab} {
+        if {$height($block) < $top} {
+            rect m2 $left($block) [expr {$height($block) - 2}] $right($block) $top
         }
-        set xs [lsort -real $xs]
-        rect m5 [expr {[lindex $xs 0] - 0.2}] [expr {$row_y - $track_width/2}] [expr {[lindex $xs end] + 0.2}] [expr {$row_y + $track_width/2}]
-        net_label $net m5 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $row_y
-        set first($net) [lindex $xs 0]
     }
-    set row_y [expr {$row_y + $track_pitch}]
-}
 
-# take each core port up to the channel's top edge on Metal4
-foreach net $core_ports {
-    if {[info exists first($net)]} {
-        set riser $first($net)
-        set bottom [expr {$top + $channel_gap}]
-    } else {
-        foreach block {inpairs summing classab} {
-            if {[lsearch [dict get $block_ports $block] $net] >= 0} {
+    # find every riser, then run the channel rows on Metal5
+    set row_y [expr {$top + $channel_gap}]
+    set channel_top [expr {$row_y + [llength $rows] * $track_pitch + $channel_gap}]
+    foreach row $rows {
+        foreach net $row {
+            set xs {}
+            foreach block {inpairs summing classab} {
+                if {[lsearch [dict get $block_ports $block] $net] < 0} continue
                 set riser [port_x $inst($block) $net]
-                set bottom $height($block)
+                rect m4 [expr {$riser - $track_width/2}] $height($block) [expr {$riser + $track_width/2}] [expr {$row_y + 0.2}]
+                via via4 $riser $row_y
+                lappend xs $riser
+            }
+            set xs [lsort -real $xs]
+            rect m5 [expr {[lindex $xs 0] - 0.2}] [expr {$row_y - $track_width/2}] [expr {[lindex $xs end] + 0.2}] [expr {$row_y + $track_width/2}]
+            net_label $net m5 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $row_y
+            set first($net) [lindex $xs 0]
+            set core_row($net) $row_y
+        }
+        set row_y [expr {$row_y + $track_pitch}]
+    }
+
+    # take each core port up to the channel's top edge on Metal4
+    foreach net $core_ports {
+        if {[info exists first($net)]} {
+            set riser $first($net)
+            set bottom [expr {$top + $channel_gap}]
+        } else {
+            foreach block {inpairs summing classab} {
+                if {[lsearch [dict get $block_ports $block] $net] >= 0} {
+                    set riser [port_x $inst($block) $net]
+                    set bottom $height($block)
+                }
             }
         }
+        rect m4 [expr {$riser - $track_width/2}] $bottom [expr {$riser + $track_width/2}] $channel_top
+        port_label $net m4 $riser [expr {$channel_top - 0.25}]
     }
-    rect m4 [expr {$riser - $track_width/2}] $bottom [expr {$riser + $track_width/2}] $channel_top
-    port_label $net m4 $riser [expr {$channel_top - 0.25}]
-}
 
-# label the rails on Metal2 of the core's own
-rect m2 0 0 2 2
-port_label vss m2 1 1
-rect m2 0 [expr {$top - 2}] 2 $top
-port_label vdd m2 1 [expr {$top - 1}]
-puts "core: channel up to $channel_top um"
-
-# count Magic's DRC errors of every cell, write each cell's GDS, and fail on any error
-drc on
-set errors 0
-foreach cell {inpairs summing classab core} {
-    incr errors [drc_count $cell]
-    load $cell
-    gds write $cell.gds
-    puts "core: wrote $cell.gds"
+    # label the rails on Metal2 of the core's own
+    rect m2 0 0 2 2
+    port_label vss m2 1 1
+    rect m2 0 [expr {$top - 2}] 2 $top
+    port_label vdd m2 1 [expr {$top - 1}]
+    puts "core: channel up to $channel_top um"
 }
-if {$errors > 0} {
-    puts "core: $errors DRC errors"
-    exit 1
-}
-quit -noprompt
