@@ -1,6 +1,7 @@
 # tolrailbuffer
 
 CELLS := bias inpairs summing classab
+LEVELS := core rropamp tolrailbuffer
 BENCHES := openloop loop follower_dc offset_mc thd supply function step slew startup noise sleep wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -13,13 +14,19 @@ all: results
 # a recipe that fails leaves no half-made target behind
 .DELETE_ON_ERROR:
 
-# netlist each leaf cell from its schematic
-netlist: $(CELLS:%=build/xschem/%.spice)
+# netlist each leaf cell from its schematic, and copy the levels above without their wire loads for LVS
+netlist: $(CELLS:%=build/xschem/%.spice) $(LEVELS:%=build/spice/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ does not define .subckt $*"; rm -f $@; exit 1; }
+
+# The joining wires' loads (cparasitic) stand for what the leaves' own extractions lack,
+# so they belong in simulation only; the drawn levels are compared without them.
+build/spice/%.spice: spice/%.spice
+	@mkdir -p build/spice
+	grep -v ' cparasitic ' $< > $@
 
 # draw the whole buffer and every cell in it in Magic, then add EXTBlock over the rppd resistors
 LAYOUT_CELLS := bias inpairs summing classab core rropamp tolrailbuffer

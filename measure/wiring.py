@@ -31,19 +31,28 @@ def net_totals(path):
 
 
 def joining(core, blocks, nets):
-    """Capacitance of each net in the core beyond what its blocks' own extractions hold, in F."""
+    """Capacitance of each net in the core beyond what its blocks' own extractions hold, in F.
+
+    A net given as NET=PART+PART is NET in the core and the named nets in the blocks, for a
+    level that joins two block nets into one (a follower's strap) or renames one.
+    """
     inner = net_totals(core)
+    parts = [net_totals(block) for block in blocks]
     result = {}
-    for net in nets:
+    for spec in nets:
+        net, _, below = spec.partition("=")
         if net not in inner:
             raise MeasureError(f"{core}: no capacitance on net {net}")
-        result[net] = inner[net] - sum(net_totals(block).get(net, 0.0) for block in blocks)
+        names = below.split("+") if below else [net]
+        if not all(names):
+            raise MeasureError(f"cannot read the net {spec!r}; give NET or NET=PART+PART")
+        result[net] = inner[net] - sum(totals.get(name, 0.0) for totals in parts for name in names)
     return result
 
 
 def main(argv):
     if "--nets" not in argv or argv.index("--nets") < 2:
-        raise MeasureError("usage: python3 -m measure.wiring CORE.spice BLOCK.spice ... --nets NET ...")
+        raise MeasureError("usage: python3 -m measure.wiring CORE.spice BLOCK.spice ... --nets NET[=PART+PART] ...")
     split = argv.index("--nets")
     core, blocks, nets = argv[0], argv[1:split], argv[split + 1:]
     if not nets:

@@ -6,7 +6,7 @@ xpairs inp inn vbn vbp nd1 nd2 pd1 pd2 vdd vss inpairs
 xsum nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn vdd vss summing
 xab lt lb gp gn out vbn vbp enb enp vdd vss classab
 
-* joining wires of the drawn core, beyond the blocks' own extraction (run 2026-12-25-classab-clamps)
+* joining wires of the drawn macro, beyond the leaves' own extraction (run 2026-12-25-macro)
 xcw_nd1 nd1 vss cparasitic C=3.51f
 xcw_nd2 nd2 vss cparasitic C=4.24f
 xcw_pd1 pd1 vss cparasitic C=4.51f
@@ -15,13 +15,13 @@ xcw_lt lt vss cparasitic C=2.28f
 xcw_lb lb vss cparasitic C=2.99f
 xcw_gp gp vss cparasitic C=3.25f
 xcw_gn gn vss cparasitic C=3.19f
-xcw_vbn vbn vss cparasitic C=20.42f
-xcw_vbp vbp vss cparasitic C=22.44f
-xcw_vbnc vbnc vss cparasitic C=1.74f
-xcw_vbpc vbpc vss cparasitic C=1.68f
-xcw_inp inp vss cparasitic C=2.01f
-xcw_inn inn vss cparasitic C=2.07f
+xcw_vbn vbn vss cparasitic C=24.98f
+xcw_vbp vbp vss cparasitic C=43.01f
+xcw_vbnc vbnc vss cparasitic C=38.40f
+xcw_vbpc vbpc vss cparasitic C=35.54f
+xcw_inp inp vss cparasitic C=2.32f
+xcw_inn inn vss cparasitic C=2.37f
 xcw_out out vss cparasitic C=0.83f
-xcw_enb enb vss cparasitic C=2.58f
-xcw_enp enp vss cparasitic C=0.94f
+xcw_enb enb vss cparasitic C=64.62f
+xcw_enp enp vss cparasitic C=46.69f
 .ends rropamp

@@ -43,3 +43,11 @@ def test_missing_and_garbled_files_fail(tmp_path):
 def test_usage():
     with pytest.raises(MeasureError, match="usage"):
         main([f"{CASES}/core.spice"])
+
+
+def test_joined_and_renamed_nets_subtract_their_parts():
+    assert joining(f"{CASES}/strapped.spice", [f"{CASES}/block.spice"], ["s=a+b"])["s"] == pytest.approx(15e-15)
+    assert joining(f"{CASES}/strapped.spice", [f"{CASES}/block.spice"], ["s=b+a"])["s"] == pytest.approx(15e-15)
+    assert joining(f"{CASES}/strapped.spice", [f"{CASES}/block.spice"], ["s=a"])["s"] == pytest.approx(16e-15)
+    with pytest.raises(MeasureError, match="cannot read the net"):
+        joining(f"{CASES}/strapped.spice", [f"{CASES}/block.spice"], ["s=a+"])
