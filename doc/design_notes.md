@@ -8,7 +8,7 @@ A 120 um PMOS output device drawn as one finger carried 0.12 uA where twelve 10 
 
 ## NMOS mirrors miss their ratio across finger widths
 
-A 1 um NMOS carried 2.7 uA/um and a 10 um one 4.6 uA/um at the same gate voltage, a strong narrow-width effect. Mirrors built from unequal fingers were off by tens of percent. Every mirror or replica now repeats its reference's finger width and L, with the ratio set by the finger count. The bias units are NMOS 2u/2u and PMOS 4u/2u fingers.
+A 1 um NMOS carried 2.7 uA/um and a 10 um one 4.6 uA/um at the same gate voltage, a strong narrow-width effect. Mirrors built from unequal fingers were off by tens of percent. Every mirror or replica now repeats its reference's finger width and L, with the ratio set by the finger count. The bias units are NMOS 4u/2u and PMOS 8u/2u fingers.
 
 ## Sinks and cascodes in triode at mid-supply
 
@@ -169,3 +169,31 @@ The first wake deck ran `tran 10n` over windows up to 131 us, and ngspice takes 
 ## Netlisting stopped on the enable pins' direction
 
 The first bias symbol gave en the direction in and enb and enp the direction out, while the schematic's port pins are inout like every other. xschem then wrote a complete netlist but exited with status 10, so `make netlist` deleted it and stopped without a message. The three pins are now inout in the symbol, as the other ports are.
+
+## A start-up device on the wrong gate net passed a bench that read su alone
+
+Once bias was drawn, the startup bench could no longer probe the start-up device's current, and the first net-only version judged the branch off when su was under 50 mV. With the planted slip (MS1's gate on nb1) su stays low while MS1 steals 222 nA from pb at tt, yet the reference resistor's voltage matched its running value to 0.01%, because that value comes from an operating point of the same faulty circuit. The bench now also holds kit copies of M2 and M3 at their nets' voltages (nb1, nr, m2d and pb) and reads what pb carries beyond M2's current, which is the start-up branch's. The fault reads 83, 222 and 533 nA at ss_cold, tt and ff_hot against a 1% limit of 18 to 34 nA, and the healthy buffer 0.24 nA at tt. Runs 2026-12-25-macro, extracted bias.
+
+## The kit's MOS generator at w 0.15 um breaks Metal1 spacing
+
+MS2 and MS4 (0.15u x 40u) came out of the generator with their gate bars 0.12 um from the column pads, under the 0.18 um Metal1 space (M1.b), because the generator adds only 0.01 um to the gate-to-poly-contact distance below w 0.16 um. `gate_to_polycont 0.34` moves the bars out to 0.23 um. The column pads of these two devices and of the 0.3 um clamps were also under the 0.09 um2 Metal1 area (M1.d), so bias.tcl paints a larger pad over each. Run 2026-12-25-bias-layout.
+
+## The header MH1 cannot take Metal2 gate bars
+
+With the generator's Metal2 gate bars, as classab uses on its 0.35 um output devices, MH1 (l 0.5 um) had its bar 0.15 um from the column stripes (M2.b). MH1 keeps Metal1 bars and takes one via1 on the top bar between its first two columns, with a 0.2 um Metal2 pad. Run 2026-12-25-bias-layout.
+
+## Four rppd segments in one instance broke the EXTBlock space
+
+R1 was first one rppd instance of four segments 0.48 um apart. Magic's DRC was clean, but the kit's deck failed EXTB.b, because layout/extblock.py covers each segment 0.18 um beyond its body and heads and leaves 0.12 um between neighbours. The segments are now four instances 2.12 um apart with their guard rings overlapped into one, which leaves 0.76 um of EXTBlock space. The schematic carries the same four segments (R1a to R1d, 34.8 um each), whose value is within 0.01% of the single 140 um resistor. Run 2026-12-25-bias-layout.
+
+## Ring contacts of devices of unequal width overlapped
+
+Where two devices of a bias row share a ring side and differ in width, their ring sides differ in length, and Magic cannot resolve contacts of two cells that overlap in part. The shorter ring's shared side is drawn without contacts, so that only the taller ring's contacts lie there. Run 2026-12-25-bias-layout.
+
+## A Tcl error in the layout script left make running
+
+Magic exits with status 0 after a Tcl error in its script, so a mistake in a drawing proc left a partial GDS and a passing make. layout/build.tcl catches an error in each cell's drawing proc and exits 1, as layout/block.tcl does. Run 2026-12-25-bias-layout (layout-fail-control.txt).
+
+## Wire loads refused by LVS
+
+The first LVS of rropamp and tolrailbuffer against spice/rropamp.spice failed, because signoff counts the joining wires' cparasitic loads as ideal elements that cannot be drawn. The loads belong in simulation only, so `make netlist` copies the levels above the leaves into build/spice without their cparasitic lines, and the macro configuration compares those. Run 2026-12-25-macro.
