@@ -11,11 +11,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from .data import MeasureError, command_line
-
-try:
-    import klayout.db as db
-except ImportError:  # reported when a layout is read, so the report reader still runs
-    db = None
+from .layout_rules import load
 
 PROJECT = Path(__file__).resolve().parents[1]
 DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
@@ -58,25 +54,9 @@ def kit():
 
 def top_cell(path, cell=None):
     """Name of the cell to check: `cell` if the GDS holds it, else its only top cell."""
-    if db is None:
-        raise MeasureError("the klayout Python module is missing (pip install klayout)")
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file; was the layout built?")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    if cell is not None:
-        if not layout.has_cell(cell):
-            raise MeasureError(f"{path}: holds no cell {cell}")
-        return cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = " ".join(top.name for top in tops) or "none"
-        raise MeasureError(f"{path}: {len(tops)} top cells ({names}); name one with --cell")
-    return tops[0].name
+    # keep the layout alive while its cell is read
+    layout, top = load(path, cell)
+    return top.name
 
 
 def run_deck(path, cell, out, deck=None, timeout=TIMEOUT_S):
