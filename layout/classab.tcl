@@ -229,13 +229,13 @@ proc draw_classab {} {
     set vbn_x [expr {$right + 1.5}]
     set vbp_x [expr {$vbn_x + $track}]
     # rz1 is flipped so that its gp head sits at the top, next to the gp line of the output PMOS.
-    device rz1 rppd [expr {$vbp_x + 1.5}] 2.4 w 1 l 36 bar 0
+    device rz1 rppd [expr {$vbp_x + 1.5}] 2.4 w 1 l 28 bar 0
     set x [classab_edge rz1 left]
     select cell rz1
     upsidedown
     select clear
     classab_move rz1 $x 2.4
-    device rz2 rppd [expr {[classab_edge rz1 right] + 1}] 2.4 w 1 l 36 bar 0
+    device rz2 rppd [expr {[classab_edge rz1 right] + 1}] 2.4 w 1 l 28 bar 0
     set bus [expr {[classab_edge rz2 right] + 1.5}]
     set plate [expr {$bus + 5.0}]
     device cc1a cap_cmim $plate 0 w $miller l $miller

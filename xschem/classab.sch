@@ -108,10 +108,11 @@ two devices because the cmim generator stops at 30 um} 2310 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 580 0 0 {name=cc1b w=22.5u l=22.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2200 550 0 0 {name=l51 lab=out}
 C {lab_pin.sym} 2200 610 0 0 {name=l52 lab=cz1}
-C {sg13g2_pr/rppd.sym} 2200 720 0 0 {name=rz1 w=1u l=36u body=vss b=0 m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 720 0 0 {name=rz1 w=1u l=28u body=vss b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 2200 690 0 0 {name=l53 lab=cz1}
 C {lab_pin.sym} 2200 750 0 0 {name=l54 lab=gp}
-T {9.4 kohm > 1/gm_mop 0.77 kohm: RHP zero moved to the LHP near 12 MHz (R4)} 2310 695 0 0 0.2 0.2 {}
+T {7.3 kohm > 1/gm_mop 0.77 kohm: RHP zero moved to the LHP near 16 MHz (R4);
+9.4 kohm put it at 12 MHz, inside the loop bandwidth, and slowed small steps (run 2026-12-25-settling)} 2310 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 860 0 0 {name=cc2a w=22.5u l=22.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2200 830 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 2200 890 0 0 {name=l56 lab=cz2}
@@ -119,10 +120,10 @@ T {0.78 pF; with xcc2b 1.55 pF to the NMOS gate} 2310 835 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 1000 0 0 {name=cc2b w=22.5u l=22.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2200 970 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 2200 1030 0 0 {name=l58 lab=cz2}
-C {sg13g2_pr/rppd.sym} 2200 1140 0 0 {name=rz2 w=1u l=36u body=vss b=0 m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 1140 0 0 {name=rz2 w=1u l=28u body=vss b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 2200 1110 0 0 {name=l59 lab=cz2}
 C {lab_pin.sym} 2200 1170 0 0 {name=l60 lab=gn}
-T {9.4 kohm, as xrz1} 2310 1115 0 0 0.2 0.2 {}
+T {7.3 kohm, as xrz1} 2310 1115 0 0 0.2 0.2 {}
 T {power-down clamps, every gate on enb or enp (one threshold)} 3300 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 80 0 0 {name=mclamp_gp w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 110 0 1 {name=l61 lab=gp}
