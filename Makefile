@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch sigma power-down plots views model-records clean
+.PHONY: all netlist layout layout-rules picture model results test pytest signoff headroom crossings nqs mismatch sigma power-down plots views model-records adc-driver clean
 
 all: results
 
@@ -223,6 +223,41 @@ model-records: netlist layout model
 	  signoff sim signoff/tolrailbuffer.toml thd --corner $$corner 2>&1 || echo "model-records: transistor thd: signoff sim exited non-zero"; \
 	done > $(MODEL_RUN)/thd-beside.txt
 	@echo "model-records: wrote $(MODEL_RUN)"
+
+# characteristics for driving a SAR ADC at the three corners, outside CI: track time, settling, supply rejection,
+# output noise and small steps into larger loads; every figure and post log goes to ADC_RUN, the curves to doc/
+ADC_RUN ?= runs/2026-12-25-adc-driver
+ADC_DIR := build/adc-driver
+ADC_BENCHES := track settle psrr noise_out
+ADC_LOADS := 10p,20p,30p
+
+# copy each run's post logs out as BENCH-CONDITION.txt; -j 2 keeps two simulations at a time on the shared machine
+adc-driver: netlist layout
+	@rm -rf $(ADC_DIR); mkdir -p $(ADC_DIR) $(ADC_RUN)
+	@for corner in $(CORNERS); do \
+	  echo "adc-driver: $(ADC_BENCHES) at $$corner"; \
+	  signoff sim -j 2 signoff/tolrailbuffer.toml $(ADC_BENCHES) --corner $$corner --out $(ADC_DIR)/$$corner > $(ADC_RUN)/sim-$$corner.txt 2>&1 \
+	    || { cat $(ADC_RUN)/sim-$$corner.txt; exit 1; }; \
+	  echo "adc-driver: step_load at $$corner into $(ADC_LOADS)"; \
+	  signoff sim -j 2 signoff/tolrailbuffer.toml step_load --corner $$corner --at cl=$(ADC_LOADS) --out $(ADC_DIR)/load-$$corner > $(ADC_RUN)/sim-step_load-$$corner.txt 2>&1 \
+	    || { cat $(ADC_RUN)/sim-step_load-$$corner.txt; exit 1; }; \
+	done
+	@echo "adc-driver: settle at tt with reltol 1e-7 and a 0.5 ns step, for the floor"
+	@sed -e 's|^\.include \.\./spice/|.include ../../spice/|' -e 's|reltol=1e-6|reltol=1e-7|' -e 's|^tran 0\.5n 35u 0 1n|tran 0.5n 35u 0 0.5n|' \
+	  benches/settle.sp > $(ADC_DIR)/settle_fine.sp
+	@grep -q 'reltol=1e-7' $(ADC_DIR)/settle_fine.sp && grep -q '^tran 0.5n 35u 0 0.5n' $(ADC_DIR)/settle_fine.sp \
+	  || { echo "adc-driver: benches/settle.sp no longer holds the lines that the floor run tightens"; exit 1; }
+	@signoff sim -j 2 records/tolrailbuffer-floor.toml settle_fine --corner tt --out $(ADC_DIR)/floor > $(ADC_RUN)/sim-floor-tt.txt 2>&1 \
+	  || { cat $(ADC_RUN)/sim-floor-tt.txt; exit 1; }
+	@for log in $(ADC_DIR)/*/spec/*/*/post.log; do \
+	  bench=$$(basename $$(dirname $$(dirname $$log))); condition=$$(basename $$(dirname $$log)); \
+	  cp $$log $(ADC_RUN)/$$bench-$$condition.txt; \
+	done
+	@grep -H "^ron_" $(ADC_DIR)/*/spec/track/*/run.log | sed "s|^$(ADC_DIR)/.*/spec/track/\(.*\)/run.log:|\1: |" > $(ADC_RUN)/switch.txt
+	@echo "adc-driver: doc/adc_plots.py $(ADC_DIR) doc"
+	@$(PYTHON) doc/adc_plots.py $(ADC_DIR) doc > $(ADC_RUN)/plots.txt 2>&1 || { cat $(ADC_RUN)/plots.txt; exit 1; }
+	@cat $(ADC_RUN)/plots.txt
+	@echo "adc-driver: wrote $(ADC_RUN)"
 
 clean:
 	rm -rf build
