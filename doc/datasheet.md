@@ -133,6 +133,95 @@ The follower error is out - in at the supply and temperature of largest shift at
 
 ![10 mV steps at 0.2 V, 0.6 V and 1.0 V, tt](step.png)
 
+## Driving a SAR ADC
+
+When the converter's sampling switch closes, its capacitor still holds the last sample or its reset level, and it shares that charge with the 10 pF on out. Out jumps by up to a sixth of the range, and the buffer must bring out and the capacitor back within a quarter LSB before the switch opens. This section gives the figures that set the converter's track time and its noise budget. They come from `make adc-driver` (run 2026-12-25-adc-driver) in the extracted view, with the nulling resistors at 7.3 kohm. The other sections were taken with 9.4 kohm, and run 2026-12-25-settling gives every row that the change moves.
+
+The benches drive in through 1 kohm with 1 ns edges and keep the specification's load on out. The sampling capacitor is the kit's cap_cmim, 36.5 um square, because the converter's capacitor array is drawn in the same MIM layer on the same die. It is 2.00 pF at tt and follows the capacitor corner to 2.20 pF at ss_cold and 1.80 pF at ff_hot. The switch is a transmission gate of NMOS 20u/0.13u and PMOS 40u/0.13u, sized as a 12-bit converter's input switch for 2 pF, and a reset switch of the same size holds the capacitor at the opposite range end until 10 ns before the sample.
+
+| Sampling switch on-resistance | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| at 0.1 V | 37 | 42 | 34 | ohm |
+| at VDD/2 | 207 | 901 | 80 | ohm |
+| at VDD - 0.1 V | 57 | 72 | 42 | ohm |
+
+### Track time
+
+The track time runs from the switch closing until out and the capacitor both stay within 73 uV (a quarter LSB at 12 bits and 1.2 V) of their final values. The capacitor starts at the range end opposite the input, which is the largest charge that a sample can bring.
+
+| Track time, 2 pF from the opposite range end | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| in at 0.1 V, capacitor from VDD - 0.1 V | 197 | 226 | 157 | ns |
+| in at VDD - 0.1 V, capacitor from 0.1 V | 274 | 210 | 139 | ns |
+
+Give the converter at least 300 ns of track time at 12 bits. The case at VDD/2 was not run, and the switch is at its weakest there (901 ohm at ss_cold, a 2 ns time constant with 2.2 pF).
+
+![Track time: error of out and the sampling capacitor after the switch closes](adc_track.png)
+
+### Settling
+
+Each settling time is the last moment at which the output enters a band of 0.1% or 0.01% of the input step around its final value, counted from the input edge, and the table gives the worse polarity at each level. For 10 mV steps the 0.01% band is 1 uV. The same bench with reltol 1e-7 and a 0.5 ns step ceiling moves no figure by more than 0.3 ns at tt, so the floor lies well under the band.
+
+| Step | Band | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| 10 mV at 0.2 V | 0.1 % | 112 | 175 | 83 | ns |
+| | 0.01 % | 318 | 219 | 270 | ns |
+| 10 mV at VDD/2 | 0.1 % | 100 | 113 | 72 | ns |
+| | 0.01 % | 167 | 146 | 127 | ns |
+| 10 mV at VDD - 0.2 V | 0.1 % | 273 | 238 | 105 | ns |
+| | 0.01 % | 314 | 286 | 251 | ns |
+| 0.1 V to VDD - 0.1 V | 0.1 % | 276 | 432 | 225 | ns |
+| | 0.01 % | 539 | 546 | 438 | ns |
+| VDD - 0.1 V to 0.1 V | 0.1 % | 265 | 362 | 200 | ns |
+| | 0.01 % | 329 | 436 | 257 | ns |
+
+At VDD - 0.2 V only the NMOS pair conducts, and at tt the unity-gain frequency there is 4.3 MHz against 10.4 MHz at VDD/2 (run 2026-12-25-settling), so 10 mV steps take longest there. The last microvolts of a step at 0.2 V follow the bias line vbp, which recovers with a time constant of about 115 ns (run 2026-12-25-settling).
+
+![Settling error of 10 mV and full-range steps](adc_settling.png)
+
+### Supply rejection
+
+The rejection is -20 log10 |out / supply| with an AC source on vdd, or on vss while the input and the load stay on the board's ground. The table gives the least of the input at 0.1 V, VDD/2 and VDD - 0.1 V.
+
+| Supply rejection, least over the input range | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| vdd at 1 kHz | 62.1 | 62.8 | 53.9 | dB |
+| vdd at 100 kHz | 36.6 | 35.4 | 37.0 | dB |
+| vss at 1 kHz | 57.2 | 59.5 | 50.4 | dB |
+| vss at 100 kHz | 37.7 | 36.5 | 39.1 | dB |
+
+At VDD/2 the rejection is 79 to 81 dB at 1 kHz and 44 to 49 dB at 100 kHz on either rail. It is least at the range end nearest the driven rail (VDD - 0.1 V for vdd, 0.1 V for vss), where the output device on that rail runs in triode and the loop gain is lowest.
+
+![Supply rejection against frequency](adc_psrr.png)
+
+### Load capacitance
+
+The specification's load is 10 pF, and the sampling capacitor adds 2 pF to it while the switch is closed. The table gives the overshoot of 10 mV steps at 0.2 V, VDD/2 and VDD - 0.2 V, the worse polarity at each, with the 20 kohm load kept.
+
+| Overshoot at 0.2 V, VDD/2, VDD - 0.2 V | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| 10 pF | 0.03, 1.5, 3.3 | 0.01, 1.5, 0.01 | 3.1, 5.9, 0.3 | % |
+| 20 pF | 10.3, 15.0, 6.3 | 5.0, 13.3, 0.05 | 16.2, 19.9, 7.5 | % |
+| 30 pF | 18.6, 23.6, 11.5 | 12.7, 22.2, 1.5 | 24.3, 28.3, 15.1 | % |
+
+With 20 pF the overshoot reaches 19.9% at ff_hot, so keep the capacitance on out, the sampling capacitor included, at 20 pF or less.
+
+### Output noise
+
+The converter samples the buffer's whole output noise. The table gives it integrated from 1 Hz to 1 GHz with the 1 kohm source included, beside the quantisation noise of an ideal converter (LSB/sqrt(12) at 1.2 V full scale: 338.3 uV rms at 10 bits and 84.6 uV rms at 12 bits).
+
+| Output noise, 1 Hz to 1 GHz | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| in at 0.2 V | 177 | 157 | 204 | uV rms |
+| in at VDD/2 | 190 | 171 | 223 | uV rms |
+| in at VDD - 0.2 V | 235 | 170 | 257 | uV rms |
+
+Between 100 MHz and 1 GHz the total gains under 1.7% of its power, so the figures have converged. Most of it lies between 1 and 30 MHz, where the density peaks near the closed-loop bandwidth, and the 1 kohm source gives only 10 to 23 uV. The buffer's noise is 0.5 to 0.8 times the quantisation noise at 10 bits and 1.9 to 3.0 times at 12 bits, so a 12-bit converter needs a filter between the buffer and its input, or averaging over samples.
+
+![Output noise density and its integral against the upper limit](adc_noise.png)
+
+The curves are generated by doc/adc_plots.py (`make adc-driver`) from the same run.
+
 ## Model
 
 model/tolrailbuffer.va is a Verilog-A model compiled by OpenVAF (`make model`). It is continuous-time and uses only smooth functions. Its input stage is the sum of the two pairs' transconductances, each with its own logistic turn-off in the common mode, limited to the sum of the tail currents by tanh, with the systematic offset as a polynomial in the common mode. A share of the signal current passes a mirror pole and all of it a fold-node pole into the first-stage node (gp and gn lumped). The node has its resistance and capacitance, a Miller path of Cc in series with the nulling resistance leads from the output, and an output transconductor with its output resistance drives the pin, limited smoothly towards the rails. Small-signal values that depend on the level act only on a node's departure from a slow copy of itself (time constant tslow, 1000 s by default), so a transient keeps the values of the level it starts at. The view runs its step and slew benches with tslow = 1 us, so that each step sees its own level. The model takes en as a smooth gate, a logistic of 20 mV width centred on VDD/2, that scales the input stage's current and both output currents, so with en low out is released (the sleep bench on the model reads at most 0.37 nA into out, run 2026-12-25-power-down-views). Wake dynamics are not modelled: the model is back at full gain as soon as en crosses VDD/2, where the transistors need the reference to restart.
