@@ -1,6 +1,6 @@
 # Driving a SAR ADC: characteristics at the three corners
 
-`make adc-driver` ran on commit 646cf2b, with inpairs, summing and classab extracted from their layouts and bias from its schematic (the extracted view of the datasheet). The nulling resistors are 28 um long (7.3 kohm), as changed in run 2026-12-25-settling. The benches have no rows, so these figures are characteristics and judge nothing.
+`make adc-driver` ran on commit 4bd7b92, with inpairs, summing and classab extracted from their layouts and bias from its schematic (the extracted view of the datasheet). The nulling resistors are 28 um long (7.3 kohm), as changed in run 2026-12-25-settling. The benches have no rows, so these figures are characteristics and judge nothing.
 
 | File | What it holds |
 |---|---|
