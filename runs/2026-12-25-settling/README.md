@@ -18,6 +18,7 @@ Every run uses inpairs, summing and classab extracted from their layouts and bia
 | after-CORNER.md, after-CORNER.txt | the same with the model bench added | 28 um |
 | loop-before-CONDITION.txt, loop-after-CONDITION.txt | the loop bench's post log of those runs: margins at every input level | 36 um, 28 um |
 | settle-before-CORNER.txt | benches/settle.sp at each corner on a copy of commit 112fae9 | 36 um |
+| around-before-0.6.txt, around-after-0.6.txt | `python3 around.py LOOP CLOSED`: the loop bench's T and the closed-loop response at VDD/2 from 2 to 30 MHz, from the runs above | 36 um, 28 um |
 | layout.txt | `signoff extract signoff/core.toml core inpairs summing classab`, `python3 -m measure.wiring` on its netlists and `signoff run signoff/core.toml --only drc,lvs` | 28 um |
 | fault-miller-half-ss_cold.txt | `signoff sim -j 2 signoff/tolrailbuffer.toml loop step --corner ss_cold` on a copy with tests/faults/miller_half.patch applied | 28 um, Miller capacitors halved |
 
@@ -46,6 +47,17 @@ Changing one element at a time at VDD/2 (step-variants-0.6.txt) leaves only the 
 A slower mirror or slower fold nodes move the 0.01% time by 1 ns. The dip deepens with longer nulling resistors and turns into a small overshoot with shorter ones.
 
 The closed-loop response at VDD/2 (closed-loop-fit-before.txt, order 5, largest error 4e-4) has a zero at 11.9 MHz, a real pole at 7.9 MHz that carries 48% of the step with a 20 ns time constant, and a complex pair at 12.0 +- 20.6j MHz (24 MHz, damping 0.50). The hand estimate of each Miller path's zero, 1/(2 pi Cc (Rz - 1/gm_out)) with 1.55 pF, 9.4 kohm and 0.77 kohm, is the same 12 MHz, right at the loop's 11.9 MHz unity-gain frequency. The fast pair rises with about 16% overshoot on its half of the step while the slow pole brings in the rest, and the two sum to 98% at 30 ns. The pair then swings back before the slow pole has caught up, which is the dip at 50 ns, and what remains settles with the slow pole's 20 ns. With 28 um resistors the slow pole moves to 9.0 MHz and carries 37% of the step, and the pair's damping rises to 0.64 (12.6 +- 15.3j MHz), so its overshoot no longer lands on the slow rise (closed-loop-fit-after.txt).
+
+The frequency response around the doublet shows the same at VDD/2 (around-before-0.6.txt, around-after-0.6.txt):
+
+| f (MHz) | 5 | 8 | 10 | 12 | 15 | 20 |
+|---|---|---|---|---|---|---|
+| phase of T, 36 um (deg) | -94.6 | -99.7 | -104.2 | -109.2 | -117.5 | -131.7 |
+| phase of T, 28 um (deg) | -99.5 | -106.3 | -111.2 | -116.3 | -123.9 | -136.2 |
+| closed-loop gain, 36 um | 0.934 | 0.888 | 0.870 | 0.859 | 0.847 | 0.789 |
+| closed-loop gain, 28 um | 0.963 | 0.928 | 0.902 | 0.870 | 0.804 | 0.642 |
+
+With 36 um resistors the zero holds the loop's phase within 15 deg of -90 up to 10 MHz, the closed-loop gain sags to 0.93 at 5 MHz and then lies on a shelf near 0.86 from 10 to 15 MHz, and the sag is the slow pole's share of the step. With 28 um the gain falls smoothly from 0.96 at 5 MHz, without the shelf.
 
 At 0.2 V the same doublet causes the stall near 93% from 30 to 50 ns, and 28 um resistors lift 50 ns to 97.7%. The 0.01% time there stays at 313 ns with any resistor length, because the last microvolts follow vbp (nodes-before-0.2.txt). At 0.2 V the NMOS tail has 26 mV across it and runs in triode, so the tail node's 5 mV step couples through its gate-drain capacitance into vbn, and bias carries that into vbp through M7. vbp recovers through its diode with a time constant of about 115 ns, and out follows it with 0.13 to 0.19 of its move, of the opposite sign, a 2 uV tail at 200 ns. Holding inpairs' vbn pin or summing's vbp pin still through 1 Mohm and 1 nF cuts the time to 253 and 243 ns (step-variants-0.2.txt). That path lies in bias and inpairs and is not changed here.
 
