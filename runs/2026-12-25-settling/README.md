@@ -101,7 +101,7 @@ Worst figure at each corner, from before-CORNER.md and after-CORNER.md. The mode
 
 Every row holds. The supply current at ff_hot (275 uA) is over 250 uA as before, where the specification sets no limit and the project's stretch row stays missed.
 
-Settling of the settle bench (benches/settle.sp) before and after, worse polarity (ns):
+Settling of the settle bench (benches/settle.sp) before and after, worse polarity (ns). The before figures are settle-before-CORNER.txt, and the after figures come from run 2026-12-25-adc-driver on the same circuit as the after rows.
 
 | Step | Band | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|---|
