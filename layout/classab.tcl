@@ -5,52 +5,16 @@ proc classab_mos {name type x y w l nf {gatevia 0}} {
     device $name $type [snap $x] [snap $y] w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 viagate $gatevia
 }
 
-# move an instance so that its lower left corner is at x y
-proc classab_move {inst x y} {
-    set x [snap $x]
-    set y [snap $y]
-    set box [bounds $inst]
-    select cell $inst
-    move e [expr {$x - [lindex $box 0]}]um
-    move n [expr {$y - [lindex $box 1]}]um
-    select clear
-}
-
-# one edge of an instance: left, bottom, right or top
-proc classab_edge {inst side} {
-    lindex [bounds $inst] [lsearch {left bottom right top} $side]
-}
-
 proc classab_width {inst} {
-    expr {[classab_edge $inst right] - [classab_edge $inst left]}
+    expr {[inst_edge $inst right] - [inst_edge $inst left]}
 }
 
 proc classab_height {inst} {
-    expr {[classab_edge $inst top] - [classab_edge $inst bottom]}
+    expr {[inst_edge $inst top] - [inst_edge $inst bottom]}
 }
 
 proc classab_centre {inst} {
-    expr {([classab_edge $inst left] + [classab_edge $inst right]) / 2.0}
-}
-
-# position of a point label inside an instance
-# Magic reports a point label as a box one grid unit wide, so its lower left corner is taken.
-proc classab_label {inst name} {
-    findlabel $inst/$name
-    lrange [box values] 0 1
-}
-
-# x of every diffusion column, drains on the even ones
-proc classab_columns {inst} {
-    global fingers
-    set names [expr {$fingers($inst) == 1 ? {D S} : {D0 S1}}]
-    set x0 [lindex [classab_label $inst [lindex $names 0]] 0]
-    set pitch [expr {[lindex [classab_label $inst [lindex $names 1]] 0] - $x0}]
-    set xs {}
-    for {set column 0} {$column <= $fingers($inst)} {incr column} {
-        lappend xs [expr {$x0 + $column * $pitch}]
-    }
-    return $xs
+    expr {([inst_edge $inst left] + [inst_edge $inst right]) / 2.0}
 }
 
 proc classab_even {xs} {
@@ -65,77 +29,17 @@ proc classab_odd {xs} {
     return $picked
 }
 
-# x of every gate finger, halfway between columns
-proc classab_fingers {inst} {
-    set xs [classab_columns $inst]
-    set centres {}
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {lappend centres [expr {($a + $b) / 2.0}]}
-    return $centres
-}
-
-# y of the diffusion centre, of a gate bar, or of a guard ring side
-proc classab_middle {inst} {
-    global fingers
-    lindex [classab_label $inst [expr {$fingers($inst) == 1 ? "D" : "D0"}]] 1
-}
-
-proc classab_bar {inst side} {
-    set offset [expr {[lindex [classab_label $inst G] 1] - [classab_middle $inst]}]
-    expr {[classab_middle $inst] + ($side eq "top" ? $offset : -$offset)}
-}
-
-proc classab_ring {inst side} {
-    set y [lindex [classab_label $inst B] 1]
-    set inset [expr {min($y - [classab_edge $inst bottom], [classab_edge $inst top] - $y)}]
-    expr {$side eq "top" ? [classab_edge $inst top] - $inset : [classab_edge $inst bottom] + $inset}
-}
-
-# via1 on a gate bar or guard ring, with pads small enough for the gap between them
-proc classab_contact {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# metal1 from each drain column to a gate bar, for a device whose gate is its drain
-proc classab_diode {inst xs side} {
-    set bar [classab_bar $inst $side]
-    set sign [expr {$bar > [classab_middle $inst] ? 1 : -1}]
-    foreach x $xs {
-        rect m1 [expr {$x - 0.18}] [expr {$bar - $sign * 0.42}] [expr {$x + 0.18}] [expr {$bar + $sign * 0.08}]
-    }
-}
-
-# metal2 from y1 to y2 at each x, landing on a via2 at y2
-proc classab_drop {xs y1 y2 {width 0.2}} {
-    foreach x $xs {
-        rect m2 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
-        via via2 $x $y2
-    }
-}
-
-# metal2 from y1 to y2 at each x, with no via
-proc classab_run {xs y1 y2 {width 0.2}} {
-    foreach x $xs {rect m2 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2}
-}
-
-# horizontal metal3 line at y over all the given x
-proc classab_line {y xs} {
-    set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
-}
-
 # metal1 straps from a guard ring side to y, so the ring takes its supply
 proc classab_tie {inst side y xs} {
-    set ring [classab_ring $inst $side]
+    set ring [inst_ring $inst $side]
     foreach x $xs {rect m1 [expr {$x - 0.13}] $ring [expr {$x + 0.13}] $y}
 }
 
 # x positions spread over a guard ring side, clear of its corners
 proc classab_ring_xs {inst count} {
-    set inset [expr {[lindex [classab_label $inst B] 1] - [classab_edge $inst bottom]}]
-    set x1 [expr {[classab_edge $inst left] + $inset + 0.4}]
-    set x2 [expr {[classab_edge $inst right] - $inset - 0.4}]
+    set inset [expr {[lindex [inst_label $inst B] 1] - [inst_edge $inst bottom]}]
+    set x1 [expr {[inst_edge $inst left] + $inset + 0.4}]
+    set x2 [expr {[inst_edge $inst right] - $inset - 0.4}]
     set xs {}
     for {set k 0} {$k < $count} {incr k} {lappend xs [expr {$x1 + $k * ($x2 - $x1) / ($count - 1)}]}
     return $xs
@@ -144,26 +48,18 @@ proc classab_ring_xs {inst count} {
 # via1 to a guard ring side at x, with a metal2 stub to y
 # The contact sits 50 nm outside the ring centre so that its pad keeps 0.18 um from the gate bar.
 proc classab_well {inst x y} {
-    set ring [classab_ring $inst bottom]
-    classab_contact $x [expr {$ring - 0.05}]
-    classab_drop $x $ring $y 0.3
-}
-
-# metal2 from a diffusion column to a guard ring side, with a via1 on the ring
-proc classab_to_ring {inst x side} {
-    set ring [classab_ring $inst $side]
-    set y [expr {$side eq "top" ? $ring + 0.05 : $ring - 0.05}]
-    classab_contact $x $y
-    classab_run $x [classab_middle $inst] $y 0.3
+    set ring [inst_ring $inst bottom]
+    pad_via1 $x [expr {$ring - 0.05}]
+    m2_drop $x $ring $y 0.3
 }
 
 # a gate bar's contact up to a metal3 line that runs to a metal4 riser at x; returns the line's y
 proc classab_gate_to_riser {inst finger side riser} {
-    set x [lindex [classab_fingers $inst] $finger]
-    set y [classab_bar $inst $side]
-    classab_contact $x $y
+    set x [lindex [inst_fingers $inst] $finger]
+    set y [inst_bar $inst $side]
+    pad_via1 $x $y
     via via2 $x $y
-    classab_line $y [list $x $riser]
+    m3_line $y [list $x $riser]
     via via3 $riser $y
     return $y
 }
@@ -179,32 +75,32 @@ proc draw_classab {} {
 
     # place the bottom NMOS row: stack sink, replica, output halves around their replica finger
     classab_mos mspi sg13_lv_nmos $left 2.3 4 2 5
-    classab_mos msn2 sg13_lv_nmos [expr {[classab_edge mspi right] + 1}] 2.3 2 2 5
-    classab_mos mon_left sg13_lv_nmos [expr {[classab_edge msn2 right] + 1}] 2.3 1 0.8 7
-    classab_mos msn1 sg13_lv_nmos [expr {[classab_edge mon_left right] + 1}] 2.3 1 0.8 1
-    classab_mos mon_right sg13_lv_nmos [expr {[classab_edge msn1 right] + 1}] 2.3 1 0.8 7
+    classab_mos msn2 sg13_lv_nmos [expr {[inst_edge mspi right] + 1}] 2.3 2 2 5
+    classab_mos mon_left sg13_lv_nmos [expr {[inst_edge msn2 right] + 1}] 2.3 1 0.8 7
+    classab_mos msn1 sg13_lv_nmos [expr {[inst_edge mon_left right] + 1}] 2.3 1 0.8 1
+    classab_mos mon_right sg13_lv_nmos [expr {[inst_edge msn1 right] + 1}] 2.3 1 0.8 7
 
     # place the top PMOS row under the rail, output halves on the NMOS axis
     # The output halves take the generator's metal2 gate bars, since a via between their stripes does not fit.
     set top [expr {$height - 2.3}]
-    set axis [expr {([classab_edge mon_left left] + [classab_edge mon_right right]) / 2.0}]
+    set axis [expr {([inst_edge mon_left left] + [inst_edge mon_right right]) / 2.0}]
     classab_mos msp1 sg13_lv_pmos 0 0 5 0.35 1
-    classab_move msp1 [expr {$axis - [classab_width msp1] / 2}] [expr {$top - [classab_height msp1]}]
-    set row [classab_edge msp1 bottom]
-    classab_mos mop_right sg13_lv_pmos [expr {[classab_edge msp1 right] + 1}] $row 5 0.35 7 100
+    place_inst msp1 [expr {$axis - [classab_width msp1] / 2}] [expr {$top - [classab_height msp1]}]
+    set row [inst_edge msp1 bottom]
+    classab_mos mop_right sg13_lv_pmos [expr {[inst_edge msp1 right] + 1}] $row 5 0.35 7 100
     classab_mos mop_left sg13_lv_pmos 0 0 5 0.35 7 100
-    classab_move mop_left [expr {[classab_edge msp1 left] - 1 - [classab_width mop_left]}] $row
+    place_inst mop_left [expr {[inst_edge msp1 left] - 1 - [classab_width mop_left]}] $row
     classab_mos msni sg13_lv_pmos 0 0 8 2 4
-    classab_move msni $left [expr {$top - [classab_height msni]}]
+    place_inst msni $left [expr {$top - [classab_height msni]}]
     classab_mos msp2 sg13_lv_pmos 0 0 4 2 4
-    classab_move msp2 [expr {[classab_edge mop_left left] - 2.5 - [classab_width msp2]}] [expr {$top - [classab_height msp2]}]
+    place_inst msp2 [expr {[inst_edge mop_left left] - 2.5 - [classab_width msp2]}] [expr {$top - [classab_height msp2]}]
 
     # set the routing levels of the channels above and below the middle rows
-    set vbn [classab_bar mspi top]
-    set sn1 [expr {[classab_edge mspi top] + 0.2}]
+    set vbn [inst_bar mspi top]
+    set sn1 [expr {[inst_edge mspi top] + 0.2}]
     set gn_low [expr {$sn1 + $lane}]
     set vabn [expr {$sn1 + 2 * $lane}]
-    set vbp [expr {[classab_edge msni bottom] - $lane}]
+    set vbp [expr {[inst_edge msni bottom] - $lane}]
     set gp_high [expr {$vbp - $lane}]
     set sp1 [expr {$vbp - 2 * $lane}]
     set vabp [expr {$vbp - 3 * $lane}]
@@ -214,39 +110,39 @@ proc draw_classab {} {
     classab_mos mrp sg13_lv_pmos 0 0 4 2 7
     set block [expr {[classab_height mrn] + 5 * $lane + [classab_height mrp]}]
     set row [expr {($vabn + $vabp - $block) / 2.0}]
-    classab_move mrn $left $row
-    classab_mos mabn sg13_lv_nmos [expr {[classab_edge mrn right] + 1}] $row 2 2 9
-    set lt [expr {[classab_edge mrn top] + $lane}]
+    place_inst mrn $left $row
+    classab_mos mabn sg13_lv_nmos [expr {[inst_edge mrn right] + 1}] $row 2 2 9
+    set lt [expr {[inst_edge mrn top] + $lane}]
     set lb [expr {$lt + $lane}]
     set gp [expr {$lt + 2 * $lane}]
     set gn [expr {$lt + 3 * $lane}]
     set row [expr {$gn + $lane}]
-    classab_move mrp [expr {[classab_centre mrn] - [classab_width mrp] / 2}] $row
+    place_inst mrp [expr {[classab_centre mrn] - [classab_width mrp] / 2}] $row
     classab_mos mabp sg13_lv_pmos [expr {[classab_centre mabn] - [classab_width mrp] / 2}] $row 4 2 7
 
     # place the nulling resistors and the Miller capacitors right of the transistors
-    set right [expr {max([classab_edge mon_right right], [classab_edge mop_right right])}]
+    set right [expr {max([inst_edge mon_right right], [inst_edge mop_right right])}]
     set vbn_x [expr {$right + 1.5}]
     set vbp_x [expr {$vbn_x + $track}]
     # rz1 is flipped so that its gp head sits at the top, next to the gp line of the output PMOS.
     device rz1 rppd [expr {$vbp_x + 1.5}] 2.4 w 1 l 28 bar 0
-    set x [classab_edge rz1 left]
+    set x [inst_edge rz1 left]
     select cell rz1
     upsidedown
     select clear
-    classab_move rz1 $x 2.4
-    device rz2 rppd [expr {[classab_edge rz1 right] + 1}] 2.4 w 1 l 28 bar 0
-    set bus [expr {[classab_edge rz2 right] + 1.5}]
+    place_inst rz1 $x 2.4
+    device rz2 rppd [expr {[inst_edge rz1 right] + 1}] 2.4 w 1 l 28 bar 0
+    set bus [expr {[inst_edge rz2 right] + 1.5}]
     set plate [expr {$bus + 5.0}]
     device cc1a cap_cmim $plate 0 w $miller l $miller
     set cap [classab_height cc1a]
     set low [expr {($height - 2 * $cap - 1.0) / 2}]
     set high [expr {$low + $cap + 1.0}]
-    classab_move cc1a $plate $low
-    device cc1b cap_cmim [classab_edge cc1a right] $low w $miller l $miller
+    place_inst cc1a $plate $low
+    device cc1b cap_cmim [inst_edge cc1a right] $low w $miller l $miller
     device cc2a cap_cmim $plate $high w $miller l $miller
-    device cc2b cap_cmim [classab_edge cc1a right] $high w $miller l $miller
-    set width [expr {[classab_edge cc1b right] + 1.0}]
+    device cc2b cap_cmim [inst_edge cc1a right] $high w $miller l $miller
+    set width [expr {[inst_edge cc1b right] + 1.0}]
 
     # draw the rails on metal1 and metal2, stitched by via1
     foreach y0 [list 0 [expr {$height - $rail}]] {
@@ -262,116 +158,116 @@ proc draw_classab {} {
     foreach inst {mspi msn2 mon_left msn1 mon_right} {classab_tie $inst bottom 1.0 [classab_ring_xs $inst 3]}
     foreach inst {msni mop_left msp1 mop_right} {classab_tie $inst top [expr {$height - 1.0}] [classab_ring_xs $inst 2]}
     foreach inst {rz1 rz2} {
-        set x [lindex [classab_label $inst B] 0]
-        rect m1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] [classab_ring $inst bottom]
+        set x [lindex [inst_label $inst B] 0]
+        rect m1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] [inst_ring $inst bottom]
     }
 
     # tie the middle NMOS rings down to the rings of the bottom row
     set xs [classab_ring_xs mrn 2]
-    rect m1 [expr {[lindex $xs 0] - 0.13}] [classab_ring mspi top] [expr {[lindex $xs 0] + 0.13}] [classab_ring mrn bottom]
-    rect m1 [expr {[lindex $xs 1] - 0.13}] [classab_ring msn2 top] [expr {[lindex $xs 1] + 0.13}] [classab_ring mrn bottom]
+    rect m1 [expr {[lindex $xs 0] - 0.13}] [inst_ring mspi top] [expr {[lindex $xs 0] + 0.13}] [inst_ring mrn bottom]
+    rect m1 [expr {[lindex $xs 1] - 0.13}] [inst_ring msn2 top] [expr {[lindex $xs 1] + 0.13}] [inst_ring mrn bottom]
     set xs [classab_ring_xs mabn 2]
-    rect m1 [expr {[lindex $xs 0] - 0.13}] [classab_ring msn2 top] [expr {[lindex $xs 0] + 0.13}] [classab_ring mabn bottom]
-    rect m1 [expr {[lindex $xs 1] - 0.13}] [classab_ring mon_right top] [expr {[lindex $xs 1] + 0.13}] [classab_ring mabn bottom]
+    rect m1 [expr {[lindex $xs 0] - 0.13}] [inst_ring msn2 top] [expr {[lindex $xs 0] + 0.13}] [inst_ring mabn bottom]
+    rect m1 [expr {[lindex $xs 1] - 0.13}] [inst_ring mon_right top] [expr {[lindex $xs 1] + 0.13}] [inst_ring mabn bottom]
 
     # wire the stack sink: sources to vss, drains up to vabp, gate along its bar as vbn
-    set columns [classab_columns mspi]
-    classab_run [classab_odd $columns] [classab_middle mspi] 1.0
-    classab_drop [classab_even $columns] [classab_middle mspi] $sn1
-    foreach x [classab_fingers mspi] {
-        classab_contact $x $vbn
+    set columns [inst_columns mspi]
+    m2_run [classab_odd $columns] [inst_middle mspi] 1.0
+    m2_drop [classab_even $columns] [inst_middle mspi] $sn1
+    foreach x [inst_fingers mspi] {
+        pad_via1 $x $vbn
         via via2 $x $vbn
     }
-    classab_line $vbn [concat [classab_fingers mspi] $vbn_x]
+    m3_line $vbn [concat [inst_fingers mspi] $vbn_x]
 
     # place the cut switch left of the sink, its vabp column under the vabp riser
     # The gate contact sits on the top bar, between the two columns' drops, and rises to the enp line.
     set vabp_x [expr {$left - 2.5}]
     classab_mos mcut_spi sg13_lv_nmos 0 2.3 3 0.8 1
-    classab_move mcut_spi [expr {[classab_edge mcut_spi left] + $vabp_x - [lindex [classab_columns mcut_spi] end]}] 2.3
+    place_inst mcut_spi [expr {[inst_edge mcut_spi left] + $vabp_x - [lindex [inst_columns mcut_spi] end]}] 2.3
     classab_tie mcut_spi bottom 1.0 [classab_ring_xs mcut_spi 2]
-    set spd_x [lindex [classab_columns mcut_spi] 0]
-    classab_drop $spd_x [classab_middle mcut_spi] $sn1
-    classab_line $sn1 [concat $spd_x [classab_even $columns]]
+    set spd_x [lindex [inst_columns mcut_spi] 0]
+    m2_drop $spd_x [inst_middle mcut_spi] $sn1
+    m3_line $sn1 [concat $spd_x [classab_even $columns]]
     set enp_low [expr {$vabn + 1.4}]
-    set cut_gate [lindex [classab_fingers mcut_spi] 0]
-    classab_contact $cut_gate [classab_bar mcut_spi top]
-    classab_drop $cut_gate [classab_bar mcut_spi top] $enp_low
+    set cut_gate [lindex [inst_fingers mcut_spi] 0]
+    pad_via1 $cut_gate [inst_bar mcut_spi top]
+    m2_drop $cut_gate [inst_bar mcut_spi top] $enp_low
 
     # wire the NMOS replica: drain and gate to vabn, source to sn1
-    set columns [classab_columns msn2]
-    classab_drop [classab_even $columns] [classab_middle msn2] $vabn
-    classab_drop [classab_odd $columns] [classab_middle msn2] $sn1
-    classab_diode msn2 [classab_even $columns] top
+    set columns [inst_columns msn2]
+    m2_drop [classab_even $columns] [inst_middle msn2] $vabn
+    m2_drop [classab_odd $columns] [inst_middle msn2] $sn1
+    diode_straps msn2 [classab_even $columns] top
 
     # wire the output NMOS halves: sources to vss, gates up to gn, drains to the out plate
-    set out_low [classab_middle mon_left]
+    set out_low [inst_middle mon_left]
     foreach inst {mon_left mon_right} {
-        set columns [classab_columns $inst]
-        classab_run [classab_odd $columns] [classab_middle $inst] 1.0
+        set columns [inst_columns $inst]
+        m2_run [classab_odd $columns] [inst_middle $inst] 1.0
         foreach x [classab_even $columns] {via via2 $x $out_low}
-        foreach x [classab_fingers $inst] {classab_contact $x [classab_bar $inst top]}
-        classab_drop [classab_fingers $inst] [classab_bar $inst top] $gn_low 0.3
+        foreach x [inst_fingers $inst] {pad_via1 $x [inst_bar $inst top]}
+        m2_drop [inst_fingers $inst] [inst_bar $inst top] $gn_low 0.3
     }
 
     # wire the replica finger as a diode from sn1 to vss
-    set columns [classab_columns msn1]
-    classab_run [lindex $columns 1] [classab_middle msn1] 1.0
-    classab_drop [lindex $columns 0] [classab_middle msn1] $sn1
-    classab_diode msn1 [lindex $columns 0] top
-    classab_line $sn1 [concat [classab_odd [classab_columns msn2]] [lindex $columns 0]]
+    set columns [inst_columns msn1]
+    m2_run [lindex $columns 1] [inst_middle msn1] 1.0
+    m2_drop [lindex $columns 0] [inst_middle msn1] $sn1
+    diode_straps msn1 [lindex $columns 0] top
+    m3_line $sn1 [concat [classab_odd [inst_columns msn2]] [lindex $columns 0]]
 
     # wire the middle NMOS: stripes up to the floating source lines, gates down to vabn
     foreach {inst drain source} {mrn lt lb mabn gp gn} {
-        set columns [classab_columns $inst]
-        classab_drop [classab_even $columns] [classab_middle $inst] [set $drain]
-        classab_drop [classab_odd $columns] [classab_middle $inst] [set $source]
-        foreach x [classab_fingers $inst] {classab_contact $x [classab_bar $inst bottom]}
-        classab_drop [classab_fingers $inst] [classab_bar $inst bottom] $vabn 0.3
+        set columns [inst_columns $inst]
+        m2_drop [classab_even $columns] [inst_middle $inst] [set $drain]
+        m2_drop [classab_odd $columns] [inst_middle $inst] [set $source]
+        foreach x [inst_fingers $inst] {pad_via1 $x [inst_bar $inst bottom]}
+        m2_drop [inst_fingers $inst] [inst_bar $inst bottom] $vabn 0.3
     }
     set vabn_x [expr {$left - 1.5}]
-    classab_line $vabn [concat $vabn_x [classab_fingers mabn] [classab_fingers msn2]]
+    m3_line $vabn [concat $vabn_x [inst_fingers mabn] [inst_fingers msn2]]
 
     # wire the middle PMOS: stripes and well down to the floating source lines, gates up to vabp
     foreach {inst drain source} {mrp lb lt mabp gn gp} {
-        set columns [classab_columns $inst]
-        classab_drop [classab_even $columns] [classab_middle $inst] [set $drain]
-        classab_drop [classab_odd $columns] [classab_middle $inst] [set $source]
-        foreach x [classab_fingers $inst] {classab_contact $x [classab_bar $inst top]}
-        classab_drop [classab_fingers $inst] [classab_bar $inst top] $vabp 0.3
-        classab_well $inst [lindex [classab_fingers $inst] 3] [set $source]
+        set columns [inst_columns $inst]
+        m2_drop [classab_even $columns] [inst_middle $inst] [set $drain]
+        m2_drop [classab_odd $columns] [inst_middle $inst] [set $source]
+        foreach x [inst_fingers $inst] {pad_via1 $x [inst_bar $inst top]}
+        m2_drop [inst_fingers $inst] [inst_bar $inst top] $vabp 0.3
+        classab_well $inst [lindex [inst_fingers $inst] 3] [set $source]
     }
 
     # wire the PMOS replica in its own well: drain and gate to vabp, source and well to sp1
-    set columns [classab_columns msp2]
-    classab_drop [classab_even $columns] [classab_middle msp2] $vabp
-    classab_drop [classab_odd $columns] [classab_middle msp2] $sp1
-    classab_diode msp2 [classab_even $columns] bottom
+    set columns [inst_columns msp2]
+    m2_drop [classab_even $columns] [inst_middle msp2] $vabp
+    m2_drop [classab_odd $columns] [inst_middle msp2] $sp1
+    diode_straps msp2 [classab_even $columns] bottom
     set msp2_well [expr {[lindex $columns 0] + ([lindex $columns 1] - [lindex $columns 0]) / 4}]
     classab_well msp2 $msp2_well $sp1
-    classab_line $vabp [concat $vabp_x [classab_fingers mrp] [classab_fingers mabp] $columns]
+    m3_line $vabp [concat $vabp_x [inst_fingers mrp] [inst_fingers mabp] $columns]
 
     # wire the stack source: drains to vabn, sources up to vdd, gate down to vbp
-    set columns [classab_columns msni]
-    set y [expr {[classab_middle msni] - 2.5}]
+    set columns [inst_columns msni]
+    set y [expr {[inst_middle msni] - 2.5}]
     foreach x [classab_even $columns] {via via2 $x $y}
-    classab_line $y [concat $vabn_x [classab_even $columns]]
+    m3_line $y [concat $vabn_x [classab_even $columns]]
     via via2 $vabn_x $y
-    classab_drop $vabn_x $y $vabn
+    m2_drop $vabn_x $y $vabn
     foreach x [classab_odd $columns] {
-        for {set k 1} {$k <= 3} {incr k} {via via2 $x [expr {[classab_middle msni] + $k}]}
+        for {set k 1} {$k <= 3} {incr k} {via via2 $x [expr {[inst_middle msni] + $k}]}
     }
-    rect m3 [expr {[lindex $columns 0] - 0.2}] [expr {[classab_middle msni] + 0.5}] [expr {[lindex $columns end] + 0.2}] [expr {$height - 0.3}]
-    foreach x [classab_fingers msni] {classab_contact $x [classab_bar msni bottom]}
-    classab_drop [classab_fingers msni] [classab_bar msni bottom] $vbp 0.3
-    classab_line $vbp [concat [classab_fingers msni] $vbp_x]
+    rect m3 [expr {[lindex $columns 0] - 0.2}] [expr {[inst_middle msni] + 0.5}] [expr {[lindex $columns end] + 0.2}] [expr {$height - 0.3}]
+    foreach x [inst_fingers msni] {pad_via1 $x [inst_bar msni bottom]}
+    m2_drop [inst_fingers msni] [inst_bar msni bottom] $vbp 0.3
+    m3_line $vbp [concat [inst_fingers msni] $vbp_x]
 
     # join vabp between the cut switch below and the gates above
-    classab_drop $vabp_x [classab_middle mcut_spi] $vabp
+    m2_drop $vabp_x [inst_middle mcut_spi] $vabp
 
     # pick the gp and gn risers right of the floating sources, gn on a gate finger of the NMOS half
-    set clear [expr {max([classab_edge mabp right], [lindex [classab_columns mabn] end]) + 0.6}]
-    foreach x [classab_fingers mon_right] {
+    set clear [expr {max([inst_edge mabp right], [lindex [inst_columns mabn] end]) + 0.6}]
+    foreach x [inst_fingers mon_right] {
         set gn_x $x
         if {$x >= $clear + $track} break
     }
@@ -385,50 +281,50 @@ proc draw_classab {} {
     set enb_x [expr {$vbn_x + 1.2}]
     classab_mos mclamp_n sg13_lv_nmos [expr {$gn_x + 1.4}] [expr {$vabn + 0.4}] 1 1 3
     classab_mos mclamp_p sg13_lv_pmos [expr {$gn_x + 1.4}] 0 1 2 2
-    classab_move mclamp_p [classab_edge mclamp_p left] [expr {$vabp - 1.1 - [classab_height mclamp_p]}]
+    place_inst mclamp_p [inst_edge mclamp_p left] [expr {$vabp - 1.1 - [classab_height mclamp_p]}]
     classab_mos mlift_gn sg13_lv_pmos 0 0 1 1 1
-    set gnfoot_x [lindex [classab_columns mclamp_n] 1]
-    classab_move mlift_gn [expr {[classab_edge mlift_gn left] + $gnfoot_x - [lindex [classab_columns mlift_gn] 0]}] \
-        [expr {[classab_edge mclamp_p bottom] - 1.4 - [classab_height mlift_gn]}]
+    set gnfoot_x [lindex [inst_columns mclamp_n] 1]
+    place_inst mlift_gn [expr {[inst_edge mlift_gn left] + $gnfoot_x - [lindex [inst_columns mlift_gn] 0]}] \
+        [expr {[inst_edge mclamp_p bottom] - 1.4 - [classab_height mlift_gn]}]
 
     # wire the NMOS clamps: gn up to its line, gnfoot up to the lift, vss to the ring, vabn down to its line
-    lassign [classab_columns mclamp_n] gn_col gnfoot_col vss_col vabn_col
-    classab_drop $gn_col [classab_middle mclamp_n] $gn
-    classab_line $gn [list $gn_x $gn_col]
-    classab_run $gnfoot_col [classab_middle mclamp_n] [classab_middle mlift_gn]
-    classab_to_ring mclamp_n $vss_col bottom
-    classab_drop $vabn_col [classab_middle mclamp_n] $vabn
-    classab_line $vabn [list [lindex [classab_fingers mabn] end] $vabn_col]
-    set ring_x [expr {[classab_edge mon_right right] + 1.1}]
-    rect m1 [expr {$ring_x - 0.13}] 1.0 [expr {$ring_x + 0.13}] [classab_ring mclamp_n bottom]
+    lassign [inst_columns mclamp_n] gn_col gnfoot_col vss_col vabn_col
+    m2_drop $gn_col [inst_middle mclamp_n] $gn
+    m3_line $gn [list $gn_x $gn_col]
+    m2_run $gnfoot_col [inst_middle mclamp_n] [inst_middle mlift_gn]
+    column_to_ring mclamp_n $vss_col bottom
+    m2_drop $vabn_col [inst_middle mclamp_n] $vabn
+    m3_line $vabn [list [lindex [inst_fingers mabn] end] $vabn_col]
+    set ring_x [expr {[inst_edge mon_right right] + 1.1}]
+    rect m1 [expr {$ring_x - 0.13}] 1.0 [expr {$ring_x + 0.13}] [inst_ring mclamp_n bottom]
 
     # wire the PMOS clamps: vabp up to its line, gp up to gp_high, vdd to the ring and the ring to the rail
-    lassign [classab_columns mclamp_p] vabp_col vdd_col gp_col
-    classab_drop $vabp_col [classab_middle mclamp_p] $vabp
-    classab_line $vabp [list [lindex [classab_fingers mabp] end] $vabp_col]
-    classab_drop $gp_col [classab_middle mclamp_p] $gp_high
-    classab_to_ring mclamp_p $vdd_col top
+    lassign [inst_columns mclamp_p] vabp_col vdd_col gp_col
+    m2_drop $vabp_col [inst_middle mclamp_p] $vabp
+    m3_line $vabp [list [lindex [inst_fingers mabp] end] $vabp_col]
+    m2_drop $gp_col [inst_middle mclamp_p] $gp_high
+    column_to_ring mclamp_p $vdd_col top
     classab_tie mclamp_p top [expr {$height - 1.0}] [classab_ring_xs mclamp_p 2]
 
     # wire the lift: drain on gnfoot, source and ring to vdd through the PMOS clamps' ring
-    set lift_vdd [lindex [classab_columns mlift_gn] 1]
-    classab_to_ring mlift_gn $lift_vdd top
+    set lift_vdd [lindex [inst_columns mlift_gn] 1]
+    column_to_ring mlift_gn $lift_vdd top
     set x [lindex [classab_ring_xs mlift_gn 2] 1]
-    rect m1 [expr {$x - 0.13}] [classab_ring mlift_gn top] [expr {$x + 0.13}] [classab_ring mclamp_p bottom]
+    rect m1 [expr {$x - 0.13}] [inst_ring mlift_gn top] [expr {$x + 0.13}] [inst_ring mclamp_p bottom]
 
     # take the enable phases to their risers: enb from the NMOS clamps and the lift, enp from the PMOS clamps
     # and, along a metal3 line under the middle NMOS row, from the cut switch
     set enb_low [classab_gate_to_riser mclamp_n 2 top $enb_x]
     classab_gate_to_riser mlift_gn 0 bottom $enb_x
     classab_gate_to_riser mclamp_p 0 bottom $enp_x
-    classab_line $enp_low [list $cut_gate $enp_x]
+    m3_line $enp_low [list $cut_gate $enp_x]
     via via3 $enp_x $enp_low
 
     # wire the output PMOS halves and their replica: drains to the out strap, sources to the vdd plate
-    set middle [classab_middle mop_left]
+    set middle [inst_middle mop_left]
     set gates {}
     foreach inst {mop_left mop_right} {
-        set columns [classab_columns $inst]
+        set columns [inst_columns $inst]
         foreach x [classab_even $columns] {
             foreach dy {-1.9 -1.2 -0.5} {via via2 $x [expr {$middle + $dy}]}
         }
@@ -436,45 +332,45 @@ proc draw_classab {} {
             foreach dy {0.7 1.4 2.1} {via via2 $x [expr {$middle + $dy}]}
         }
         foreach k {1 5} {
-            set x [lindex [classab_fingers $inst] $k]
+            set x [lindex [inst_fingers $inst] $k]
             if {abs($x - $gp_x) > 0.8} {lappend gates $x}
         }
     }
-    classab_drop $gates [classab_bar mop_left bottom] $gp_high 0.3
-    set columns [classab_columns msp1]
+    m2_drop $gates [inst_bar mop_left bottom] $gp_high 0.3
+    set columns [inst_columns msp1]
     foreach dy {0.7 1.4 2.1} {via via2 [lindex $columns 1] [expr {$middle + $dy}]}
-    classab_diode msp1 [lindex $columns 0] bottom
-    classab_drop [lindex $columns 0] $middle $sp1
-    classab_line $sp1 [concat $msp2_well [classab_odd [classab_columns msp2]] [lindex $columns 0]]
-    set first [expr {[lindex [classab_columns mop_left] 0] - 0.2}]
-    set last [expr {[lindex [classab_columns mop_right] end] + 0.2}]
+    diode_straps msp1 [lindex $columns 0] bottom
+    m2_drop [lindex $columns 0] $middle $sp1
+    m3_line $sp1 [concat $msp2_well [classab_odd [inst_columns msp2]] [lindex $columns 0]]
+    set first [expr {[lindex [inst_columns mop_left] 0] - 0.2}]
+    set last [expr {[lindex [inst_columns mop_right] end] + 0.2}]
     rect m3 $first [expr {$middle + 0.4}] $last [expr {$height - 0.3}]
     for {set x [expr {$first + 0.4}]} {$x <= $last - 0.4} {set x [expr {$x + 0.8}]} {via via2 $x [expr {$height - 1.4}]}
-    foreach x [classab_odd [classab_columns msni]] {via via2 $x [expr {$height - 1.4}]}
+    foreach x [classab_odd [inst_columns msni]] {via via2 $x [expr {$height - 1.4}]}
 
     # join gp and gn from the floating sources to the output gates and the nulling resistors
     via via2 $gp_x $gp
-    classab_drop $gp_x $gp $gp_high
+    m2_drop $gp_x $gp $gp_high
     via via2 $gn_x $gn
-    classab_drop $gn_x $gn $gn_low
-    set rz1_x [lindex [classab_label rz1 R2] 0]
-    classab_drop $rz1_x [lindex [classab_label rz1 R2] 1] $gp_high
-    classab_line $gp_high [concat $gates $gp_x $rz1_x]
-    set rz2_x [lindex [classab_label rz2 R2] 0]
-    classab_drop $rz2_x [lindex [classab_label rz2 R2] 1] $gn_low
-    classab_line $gn_low [concat [classab_fingers mon_left] [classab_fingers mon_right] $gn_x $rz2_x]
+    m2_drop $gn_x $gn $gn_low
+    set rz1_x [lindex [inst_label rz1 R2] 0]
+    m2_drop $rz1_x [lindex [inst_label rz1 R2] 1] $gp_high
+    m3_line $gp_high [concat $gates $gp_x $rz1_x]
+    set rz2_x [lindex [inst_label rz2 R2] 0]
+    m2_drop $rz2_x [lindex [inst_label rz2 R2] 1] $gn_low
+    m3_line $gn_low [concat [inst_fingers mon_left] [inst_fingers mon_right] $gn_x $rz2_x]
 
     # draw the floating source lines out to the port tracks
     set ports {}
     foreach net {lt lb gp gn} {lappend ports [expr {2.5 + [llength $ports] * $track}]}
-    classab_line $lt [concat [lindex $ports 0] [classab_odd [classab_columns mrp]] [classab_even [classab_columns mrn]] [lindex [classab_fingers mrp] 3]]
-    classab_line $lb [concat [lindex $ports 1] [classab_even [classab_columns mrp]] [classab_odd [classab_columns mrn]]]
-    classab_line $gp [concat [lindex $ports 2] $gp_x]
-    classab_line $gn [concat [lindex $ports 3] $gn_x]
+    m3_line $lt [concat [lindex $ports 0] [classab_odd [inst_columns mrp]] [classab_even [inst_columns mrn]] [lindex [inst_fingers mrp] 3]]
+    m3_line $lb [concat [lindex $ports 1] [classab_even [inst_columns mrp]] [classab_odd [inst_columns mrn]]]
+    m3_line $gp [concat [lindex $ports 2] $gp_x]
+    m3_line $gn [concat [lindex $ports 3] $gn_x]
 
     # draw the 2 um out path: strap through the PMOS halves, plate over the NMOS halves, bus between them
     rect m3 $first [expr {$middle - 2.2}] [expr {$bus + 2}] [expr {$middle - 0.2}]
-    rect m3 [expr {[lindex [classab_columns mon_left] 0] - 0.2}] [expr {$out_low - 0.3}] [expr {$bus + 2}] [expr {$out_low + 1.7}]
+    rect m3 [expr {[lindex [inst_columns mon_left] 0] - 0.2}] [expr {$out_low - 0.3}] [expr {$bus + 2}] [expr {$out_low + 1.7}]
     rect m3 $bus [expr {$out_low - 0.3}] [expr {$bus + 2}] [expr {$height - 3.0}]
 
     # join the top plates on TopMetal1 and bring them down to the out bus
@@ -496,11 +392,11 @@ proc draw_classab {} {
     # join each row of bottom plates to its resistor through a metal5 tab
     # The tab stretches to stay on its row's bottom plate when the capacitors are drawn smaller.
     set cz1 [expr {$out_low + 2.7}]
-    set x [lindex [classab_label rz1 R1] 0]
-    classab_drop $x [lindex [classab_label rz1 R1] 1] $cz1
-    set cz2 [lindex [classab_label rz2 R1] 1]
-    via via2 [lindex [classab_label rz2 R1] 0] $cz2
-    foreach {net x y row} [list cz1 $x $cz1 $low cz2 [lindex [classab_label rz2 R1] 0] $cz2 $high] {
+    set x [lindex [inst_label rz1 R1] 0]
+    m2_drop $x [lindex [inst_label rz1 R1] 1] $cz1
+    set cz2 [lindex [inst_label rz2 R1] 1]
+    via via2 [lindex [inst_label rz2 R1] 0] $cz2
+    foreach {net x y row} [list cz1 $x $cz1 $low cz2 [lindex [inst_label rz2 R1] 0] $cz2 $high] {
         set reach [expr {min(max($y, $row + 1.0), $row + $cap - 1.0)}]
         via via3 $x $y
         rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$plate - 0.6}] [expr {$y + 0.25}]
@@ -521,10 +417,10 @@ proc draw_classab {} {
     port_riser enp $enp_x $enp_low [expr {$enp_low - 0.25}] $height
     port_label vdd m2 [expr {$width / 2}] [expr {$height - 1.0}]
     port_label vss m2 [expr {$width / 2}] 1.0
-    net_label sp1 m3 [expr {[lindex [classab_columns msp1] 0] - 1.0}] $sp1
+    net_label sp1 m3 [expr {[lindex [inst_columns msp1] 0] - 1.0}] $sp1
     net_label vabp m3 [expr {$vabp_x + 1.0}] $vabp
     net_label vabn m3 [expr {$vabn_x + 1.0}] $vabn
-    net_label sn1 m3 [expr {[lindex [classab_columns msn1] 0] - 1.0}] $sn1
+    net_label sn1 m3 [expr {[lindex [inst_columns msn1] 0] - 1.0}] $sn1
     net_label spd m3 [expr {$spd_x + 1.0}] $sn1
-    net_label gnfoot m2 $gnfoot_col [expr {([classab_middle mclamp_n] + [classab_middle mlift_gn]) / 2}]
+    net_label gnfoot m2 $gnfoot_col [expr {([inst_middle mclamp_n] + [inst_middle mlift_gn]) / 2}]
 }

@@ -110,3 +110,111 @@ proc drc_count {cell} {
     }
     return $count
 }
+
+# move an instance so that its lower left corner is at x y
+proc place_inst {inst x y} {
+    set box [bounds $inst]
+    select cell $inst
+    move e [expr {[snap $x] - [lindex $box 0]}]um
+    move n [expr {[snap $y] - [lindex $box 1]}]um
+    select clear
+}
+
+# one edge of an instance: left, bottom, right or top
+proc inst_edge {inst side} {
+    lindex [bounds $inst] [lsearch {left bottom right top} $side]
+}
+
+# position of a point label inside an instance
+# Magic reports a point label as a box one grid unit wide, so its lower left corner is taken.
+proc inst_label {inst name} {
+    findlabel $inst/$name
+    lrange [box values] 0 1
+}
+
+# x of every diffusion column of a generated MOS, drains on the even ones, left to right as drawn
+# (a flipped instance counts from its right)
+proc inst_columns {inst} {
+    global fingers
+    set names [expr {$fingers($inst) == 1 ? {D S} : {D0 S1}}]
+    set x0 [lindex [inst_label $inst [lindex $names 0]] 0]
+    set pitch [expr {[lindex [inst_label $inst [lindex $names 1]] 0] - $x0}]
+    set xs {}
+    for {set column 0} {$column <= $fingers($inst)} {incr column} {
+        lappend xs [snap [expr {$x0 + $column * $pitch}]]
+    }
+    return $xs
+}
+
+# x of every gate finger, halfway between columns
+proc inst_fingers {inst} {
+    set xs [inst_columns $inst]
+    set centres {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {lappend centres [expr {($a + $b) / 2.0}]}
+    return $centres
+}
+
+# y of the diffusion centre, of a gate bar (top or bottom), or of a guard ring side
+proc inst_middle {inst} {
+    global fingers
+    lindex [inst_label $inst [expr {$fingers($inst) == 1 ? "D" : "D0"}]] 1
+}
+
+proc inst_bar {inst side} {
+    set offset [expr {[lindex [inst_label $inst G] 1] - [inst_middle $inst]}]
+    expr {[inst_middle $inst] + ($side eq "top" ? $offset : -$offset)}
+}
+
+proc inst_ring {inst side} {
+    set y [lindex [inst_label $inst B] 1]
+    set inset [expr {min($y - [inst_edge $inst bottom], [inst_edge $inst top] - $y)}]
+    switch $side {
+        bottom {return [expr {[inst_edge $inst bottom] + $inset}]}
+        top {return [expr {[inst_edge $inst top] - $inset}]}
+        left {return [expr {[inst_edge $inst left] + $inset}]}
+        right {return [expr {[inst_edge $inst right] - $inset}]}
+    }
+}
+
+# via1 on a gate bar or guard ring, with pads small enough for the gap between them
+proc pad_via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal1 from each column at xs to a gate bar, for a device whose gate is its drain
+proc diode_straps {inst xs side} {
+    set bar [inst_bar $inst $side]
+    set sign [expr {$bar > [inst_middle $inst] ? 1 : -1}]
+    foreach x $xs {
+        rect m1 [expr {$x - 0.18}] [expr {$bar - $sign * 0.42}] [expr {$x + 0.18}] [expr {$bar + $sign * 0.08}]
+    }
+}
+
+# metal2 from y1 to y2 at each x, landing on a via2 at y2
+proc m2_drop {xs y1 y2 {width 0.2}} {
+    foreach x $xs {
+        rect m2 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+        via via2 $x $y2
+    }
+}
+
+# metal2 from y1 to y2 at each x, with no via
+proc m2_run {xs y1 y2 {width 0.2}} {
+    foreach x $xs {rect m2 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2}
+}
+
+# horizontal metal3 line at y over all the given x
+proc m3_line {y xs} {
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
+}
+
+# metal2 from a diffusion column to a guard ring side, with a via1 on the ring
+proc column_to_ring {inst x side} {
+    set ring [inst_ring $inst $side]
+    set y [expr {$side eq "top" ? $ring + 0.05 : $ring - 0.05}]
+    pad_via1 $x $y
+    m2_run $x [inst_middle $inst] $y 0.3
+}
