@@ -45,6 +45,14 @@ proc bias_gate {inst finger side y} {
     return $x
 }
 
+# a diffusion column up to a metal3 line at y that runs to a metal4 riser at x
+proc column_to_riser {inst column y riser} {
+    set x [lindex [inst_columns $inst] $column]
+    m2_drop $x [inst_middle $inst] $y
+    m3_line $y [list $x $riser]
+    via via3 $riser $y
+}
+
 # metal1 link at x between two guard ring sides or a ring and a rail
 proc bias_link {x y1 y2} {
     rect m1 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
@@ -363,14 +371,8 @@ proc draw_bias {} {
     m3_line $c2 $xs
     via via3 $vbn_x $c2
     # M7's drain to the vbp riser, M9's drain to the vbpc riser
-    set x [lindex [inst_columns m7] 1]
-    m2_drop $x [inst_middle m7] $c3
-    m3_line $c3 [list $x $vbp_x]
-    via via3 $vbp_x $c3
-    set x [lindex [inst_columns m9] 1]
-    m2_drop $x [inst_middle m9] $c1
-    m3_line $c1 [list $x $vbpc_x]
-    via via3 $vbpc_x $c1
+    column_to_riser m7 1 $c3 $vbp_x
+    column_to_riser m9 1 $c1 $vbpc_x
 
     # --- small rows ---
 
@@ -424,24 +426,12 @@ proc draw_bias {} {
     net_label pb m3 [expr {$pb_x + 1.0}] $pb
 
     # vbn, vbnc: clamp drains MC4 and MC5 to their risers
-    set x [lindex [inst_columns mc4] 0]
-    m2_drop $x [inst_middle mc4] $t1
-    m3_line $t1 [list $x $vbn_x]
-    via via3 $vbn_x $t1
-    set x [lindex [inst_columns mc5] 0]
-    m2_drop $x [inst_middle mc5] $t2
-    m3_line $t2 [list $x $vbnc_x]
-    via via3 $vbnc_x $t2
+    column_to_riser mc4 0 $t1 $vbn_x
+    column_to_riser mc5 0 $t2 $vbnc_x
 
     # vbp, vbpc: clamp drains MC6 and MC7 to their risers
-    set x [lindex [inst_columns mc6] 0]
-    m2_drop $x [inst_middle mc6] $t5
-    m3_line $t5 [list $x $vbp_x]
-    via via3 $vbp_x $t5
-    set x [lindex [inst_columns mc7] 0]
-    m2_drop $x [inst_middle mc7] $t6
-    m3_line $t6 [list $x $vbpc_x]
-    via via3 $vbpc_x $t6
+    column_to_riser mc6 0 $t5 $vbp_x
+    column_to_riser mc7 0 $t6 $vbpc_x
 
     # inverters: drains and gates joined on one metal2 column each, NMOS top to PMOS bottom
     foreach {n p} {mi1n mi1p mi2n mi2p} {
@@ -490,10 +480,7 @@ proc draw_bias {} {
     via via3 $enp_x $e1
 
     # sh: MH2's drain up to the sh trunk
-    set x [lindex [inst_columns mh2] 0]
-    m2_drop $x [inst_middle mh2] $e2
-    m3_line $e2 [list $x $sh_x]
-    via via3 $sh_x $e2
+    column_to_riser mh2 0 $e2 $sh_x
     net_label sh m3 [expr {($x + $sh_x) / 2.0}] $e2
 
     # MH1: drain on the m2d trunk, gate up to the enb riser
