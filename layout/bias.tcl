@@ -172,14 +172,7 @@ proc draw_bias {} {
 
     # --- rails and supply ties ---
 
-    foreach y0 [list 0 [expr {$height - $rail}]] {
-        rect m1 0 $y0 $width [expr {$y0 + $rail}]
-        rect m2 0 $y0 $width [expr {$y0 + $rail}]
-    }
-    for {set x 1.5} {$x <= $width - 1.5} {set x [expr {$x + 1.0}]} {
-        via via1 $x 0.6
-        via via1 $x [expr {$height - 0.6}]
-    }
+    supply_rails $width $height $rail
 
     # bottom row ring to vss, top row ring to vdd
     set ring [inst_ring m2a bottom]

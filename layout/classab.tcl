@@ -145,14 +145,7 @@ proc draw_classab {} {
     set width [expr {[inst_edge cc1b right] + 1.0}]
 
     # draw the rails on metal1 and metal2, stitched by via1
-    foreach y0 [list 0 [expr {$height - $rail}]] {
-        rect m1 0 $y0 $width [expr {$y0 + $rail}]
-        rect m2 0 $y0 $width [expr {$y0 + $rail}]
-    }
-    for {set x 1.5} {$x <= $width - 1.5} {set x [expr {$x + 1.0}]} {
-        via via1 $x 0.6
-        via via1 $x [expr {$height - 0.6}]
-    }
+    supply_rails $width $height $rail
 
     # tie the guard rings of the outer rows to their rails
     foreach inst {mspi msn2 mon_left msn1 mon_right} {classab_tie $inst bottom 1.0 [classab_ring_xs $inst 3]}

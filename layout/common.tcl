@@ -111,6 +111,18 @@ proc drc_count {cell} {
     return $count
 }
 
+# vss and vdd rails on metal1 and metal2 along the bottom and top edges, stitched by via1
+proc supply_rails {width height rail} {
+    foreach y0 [list 0 [expr {$height - $rail}]] {
+        rect m1 0 $y0 $width [expr {$y0 + $rail}]
+        rect m2 0 $y0 $width [expr {$y0 + $rail}]
+    }
+    for {set x 1.5} {$x <= $width - 1.5} {set x [expr {$x + 1.0}]} {
+        via via1 $x 0.6
+        via via1 $x [expr {$height - 0.6}]
+    }
+}
+
 # move an instance so that its lower left corner is at x y
 proc place_inst {inst x y} {
     set box [bounds $inst]
