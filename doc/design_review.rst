@@ -332,7 +332,9 @@ Built buffer, power-down and the whole buffer drawn
      - The pending row gives the plain reason; bias is drawn next, so the
        row will be judged.
      - signoff/pending; the whole buffer's configuration once bias is drawn
-     - reason fixed; the row stays pending until bias has a layout
+     - fixed: bias is drawn and the row (macro_offset_shift in
+       signoff/macro.toml) is judged on the extracted macro, 0.15 mV at tt
+       (run 2026-12-25-macro)
    * - U2
      - The documents put the extracted view's higher offset sigma down to
        each extracted finger drawing its own mismatch. The kit scales each
@@ -347,6 +349,31 @@ Built buffer, power-down and the whole buffer drawn
      - fixed: 1.29 and 1.79 mV on the schematic, 1.45 and 1.89 mV
        extracted, 100 samples each, within the spread of two 100-sample
        estimates (about 10%)
+   * - U3
+     - A 10 mV step at VDD/2 reaches 98.7% at 30 ns, falls back to 94.0% at
+       50 ns and settles to 0.01% only at 194 ns (tt, extracted core); at
+       0.2 V it stalls near 93% and settles at 313 ns. A SAR converter's
+       track time is set by this tail, not by the UGF.
+     - medium
+     - The slow path is each Miller path's nulling zero (12 MHz with
+       9.4 kohm) sitting on the loop's 11.9 MHz crossing, which leaves a
+       closed-loop pole at 7.9 MHz carrying half the step under a
+       faster pair whose overshoot lands on the slow rise. The nulling
+       resistors went from 36 um to 28 um (7.3 kohm), moving the zero to
+       16 MHz for 2 deg of phase margin at ff_hot. The tail at 0.2 V comes
+       from the bias lines (the NMOS tail in triode kicks vbn, which moves
+       vbp) and was left: the step at VDD - 0.2 V, set by the NMOS pair's
+       4.3 MHz, takes as long at tt (315 against 318 ns), so removing the
+       0.2 V tail would shorten the worst small step by 3 ns at tt and by
+       21 ns at ff_hot.
+     - step variants, closed-loop fit and rows before and after (run
+       2026-12-25-settling); settle and track benches at every corner
+       (``make adc-driver``, run 2026-12-25-adc-driver)
+     - fixed at VDD/2: 166, 146 and 126 ns to 0.01% at tt, ss_cold and
+       ff_hot, extracted macro; open at 0.2 V (318, 218 and 270 ns), where
+       the steps at VDD - 0.2 V take 315, 286 and 249 ns; the full-range
+       rise at tt now takes 538 ns to 0.01% against 427 ns, because its
+       own slow tail (about 150 ns) peaks at 110 uV, just over the band
    * - P1
      - With en low at ff 70 C each off NMOS unit leaks tens of nA, and a
        path whose only off device is an NMOS under a clamp passes it: the
@@ -369,8 +396,14 @@ Built buffer, power-down and the whole buffer drawn
        internal nets labelled in the layout; bias faults patch the layout
        and the schematic and rebuild both.
      - startup and wake rows on the extracted bias; bias faults caught
-     - open: bias is drawn next; the wake bench already reads nets only
-       (nr, su, out)
+     - fixed: startup and block_bias read nets only (nr, su, and kit copies
+       of M2 and M3 held at nb1, nr, m2d and pb, which give the start-up
+       branch's current); the four bias faults patch both files, and each
+       patched layout matches its patched schematic (run
+       2026-12-25-bias-layout); startup_gate_on_nb1 reads 83 to 533 nA of
+       start-up branch current against a limit of 18 to 34 nA (run
+       2026-12-25-macro); every fault caught at every corner (run
+       2026-12-25-ci-macro)
    * - P3
      - Out within 1 mV needs little bias in weak inversion, so a wake bench
        on out alone passes a reference half on; a start-up branch held off
@@ -403,5 +436,6 @@ Built buffer, power-down and the whole buffer drawn
      - Floorplan with bias beside the core at its height; 0.022 mm2 held as
        a goal on the top's area.
      - goals check of the whole buffer's configuration
-     - open: the clamps fit inside classab's outline (core still
-       17,475 um2); bias and the top are drawn next
+     - met: bias is 57.62 um by 64 um beside the core, and the macro
+       measures 332.66 um by 64 um, 21,290 um2 against 22,000 um2 (goals
+       check of signoff/macro.toml, run 2026-12-25-macro)

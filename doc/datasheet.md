@@ -135,7 +135,7 @@ The follower error is out - in at the supply and temperature of largest shift at
 
 ## Driving a SAR ADC
 
-When the converter's sampling switch closes, its capacitor still holds the last sample or its reset level, and it shares that charge with the 10 pF on out. Out jumps by up to a sixth of the range, and the buffer must bring out and the capacitor back within a quarter LSB before the switch opens. This section gives the figures that set the converter's track time and its noise budget. They come from `make adc-driver` (run 2026-12-25-adc-driver) in the extracted view, with the nulling resistors at 7.3 kohm. The other sections were taken with 9.4 kohm, and run 2026-12-25-settling gives every row that the change moves.
+When the converter's sampling switch closes, its capacitor still holds the last sample or its reset level, and it shares that charge with the 10 pF on out. Out jumps by up to a sixth of the range, and the buffer must bring out and the capacitor back within a quarter LSB before the switch opens. This section gives the figures that set the converter's track time and its noise budget. They come from `make adc-driver` (run 2026-12-25-adc-driver) in the extracted view, with every cell extracted from the drawn macro.
 
 The benches drive in through 1 kohm with 1 ns edges and keep the specification's load on out. The sampling capacitor is the kit's cap_cmim, 36.5 um square, because the converter's capacitor array is drawn in the same MIM layer on the same die. It is 2.00 pF at tt and follows the capacitor corner to 2.20 pF at ss_cold and 1.80 pF at ff_hot. The switch is a transmission gate of NMOS 20u/0.13u and PMOS 40u/0.13u, sized as a 12-bit converter's input switch for 2 pF, and a reset switch of the same size holds the capacitor at the opposite range end until 10 ns before the sample.
 
@@ -164,18 +164,18 @@ Each settling time is the last moment at which the output enters a band of 0.1% 
 
 | Step | Band | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| 10 mV at 0.2 V | 0.1 % | 112 | 175 | 83 | ns |
-| | 0.01 % | 318 | 219 | 270 | ns |
-| 10 mV at VDD/2 | 0.1 % | 100 | 113 | 72 | ns |
-| | 0.01 % | 167 | 146 | 127 | ns |
+| 10 mV at 0.2 V | 0.1 % | 112 | 174 | 83 | ns |
+| | 0.01 % | 318 | 218 | 270 | ns |
+| 10 mV at VDD/2 | 0.1 % | 99 | 113 | 72 | ns |
+| | 0.01 % | 166 | 146 | 126 | ns |
 | 10 mV at VDD - 0.2 V | 0.1 % | 273 | 238 | 105 | ns |
-| | 0.01 % | 314 | 286 | 251 | ns |
+| | 0.01 % | 315 | 286 | 249 | ns |
 | 0.1 V to VDD - 0.1 V | 0.1 % | 276 | 432 | 225 | ns |
-| | 0.01 % | 539 | 546 | 438 | ns |
-| VDD - 0.1 V to 0.1 V | 0.1 % | 265 | 362 | 200 | ns |
-| | 0.01 % | 329 | 436 | 257 | ns |
+| | 0.01 % | 538 | 545 | 438 | ns |
+| VDD - 0.1 V to 0.1 V | 0.1 % | 265 | 361 | 200 | ns |
+| | 0.01 % | 329 | 435 | 256 | ns |
 
-At VDD - 0.2 V only the NMOS pair conducts, and at tt the unity-gain frequency there is 4.3 MHz against 10.4 MHz at VDD/2 (run 2026-12-25-settling), so 10 mV steps take longest there. The last microvolts of a step at 0.2 V follow the bias line vbp, which recovers with a time constant of about 115 ns (run 2026-12-25-settling).
+At VDD - 0.2 V only the NMOS pair conducts, and at tt the unity-gain frequency there is 4.3 MHz against 10.4 MHz at VDD/2 (run 2026-12-25-macro-plots), so 10 mV steps take longest there. The last microvolts of a step at 0.2 V follow the bias line vbp, which recovers with a time constant of about 115 ns (run 2026-12-25-settling). The steps at 0.2 V and at VDD - 0.2 V therefore take about as long (318 and 315 ns at tt), except at ff_hot, where 0.2 V takes 21 ns longer.
 
 ![Settling error of 10 mV and full-range steps](adc_settling.png)
 
@@ -200,11 +200,11 @@ The specification's load is 10 pF, and the sampling capacitor adds 2 pF to it wh
 
 | Overshoot at 0.2 V, VDD/2, VDD - 0.2 V | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| 10 pF | 0.03, 1.5, 3.3 | 0.01, 1.5, 0.01 | 3.1, 5.9, 0.3 | % |
-| 20 pF | 10.3, 15.0, 6.3 | 5.0, 13.3, 0.05 | 16.2, 19.9, 7.5 | % |
-| 30 pF | 18.6, 23.6, 11.5 | 12.7, 22.2, 1.5 | 24.3, 28.3, 15.1 | % |
+| 10 pF | 0.04, 1.5, 3.3 | 0.01, 1.6, 0.01 | 3.1, 5.9, 0.3 | % |
+| 20 pF | 10.3, 15.1, 6.3 | 5.0, 13.3, 0.05 | 16.2, 20.0, 7.5 | % |
+| 30 pF | 18.6, 23.7, 11.5 | 12.7, 22.2, 1.5 | 24.3, 28.3, 15.1 | % |
 
-With 20 pF the overshoot reaches 19.9% at ff_hot, so keep the capacitance on out, the sampling capacitor included, at 20 pF or less.
+With 20 pF the overshoot reaches 20.0% at ff_hot, so keep the capacitance on out, the sampling capacitor included, at 20 pF or less.
 
 ### Output noise
 
@@ -212,9 +212,9 @@ The converter samples the buffer's whole output noise. The table gives it integr
 
 | Output noise, 1 Hz to 1 GHz | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| in at 0.2 V | 177 | 157 | 204 | uV rms |
-| in at VDD/2 | 190 | 171 | 223 | uV rms |
-| in at VDD - 0.2 V | 235 | 170 | 257 | uV rms |
+| in at 0.2 V | 176 | 157 | 203 | uV rms |
+| in at VDD/2 | 190 | 171 | 222 | uV rms |
+| in at VDD - 0.2 V | 235 | 169 | 257 | uV rms |
 
 Between 100 MHz and 1 GHz the total gains under 1.7% of its power, so the figures have converged. Most of it lies between 1 and 30 MHz, where the density peaks near the closed-loop bandwidth, and the 1 kohm source gives only 10 to 23 uV. The buffer's noise is 0.5 to 0.8 times the quantisation noise at 10 bits and 1.9 to 3.0 times at 12 bits, so a 12-bit converter needs a filter between the buffer and its input, or averaging over samples.
 

@@ -172,7 +172,7 @@ The first bias symbol gave en the direction in and enb and enp the direction out
 
 ## A start-up device on the wrong gate net passed a bench that read su alone
 
-Once bias was drawn, the startup bench could no longer probe the start-up device's current, and the first net-only version judged the branch off when su was under 50 mV. With the planted slip (MS1's gate on nb1) su stays low while MS1 steals 222 nA from pb at tt, yet the reference resistor's voltage matched its running value to 0.01%, because that value comes from an operating point of the same faulty circuit. The bench now also holds kit copies of M2 and M3 at their nets' voltages (nb1, nr, m2d and pb) and reads what pb carries beyond M2's current, which is the start-up branch's. The fault reads 83, 222 and 533 nA at ss_cold, tt and ff_hot against a 1% limit of 18 to 34 nA, and the healthy buffer 0.24 nA at tt. Runs 2026-12-25-macro, extracted bias.
+Once bias was drawn, the startup bench could no longer probe the start-up device's current, and the first net-only version judged the branch off when su was under 50 mV. With the planted slip (MS1's gate on nb1) su stays low while MS1 steals 222 nA from pb at tt, yet the reference resistor's voltage matched its running value to 0.01%, because that value comes from an operating point of the same faulty circuit. The bench now also holds kit copies of M2 and M3 at their nets' voltages (nb1, nr, m2d and pb) and reads what pb carries beyond M2's current, which is the start-up branch's. The fault reads 83, 222 and 533 nA at ss_cold, tt and ff_hot against a 1% limit of 18 to 34 nA, and the healthy buffer 0.23 nA at tt. Runs 2026-12-25-macro and 2026-12-25-bias-layout, extracted bias.
 
 ## The kit's MOS generator at w 0.15 um breaks Metal1 spacing
 
@@ -197,3 +197,31 @@ Magic exits with status 0 after a Tcl error in its script, so a mistake in a dra
 ## Wire loads refused by LVS
 
 The first LVS of rropamp and tolrailbuffer against spice/rropamp.spice failed, because signoff counts the joining wires' cparasitic loads as ideal elements that cannot be drawn. The loads belong in simulation only, so `make netlist` copies the levels above the leaves into build/spice without their cparasitic lines, and the macro configuration compares those. Run 2026-12-25-macro.
+
+## Nulling zero inside the loop bandwidth slowed small steps
+
+With 9.4 kohm nulling resistors each Miller path had its zero at 1/(2 pi Cc (Rz - 1/gm_out)), about 12 MHz, while the follower crossed over at 11.9 MHz at VDD/2. The closed loop then had a real pole at 7.9 MHz carrying about half of a small step with a 20 ns time constant, under a pair near 24 MHz with a damping of 0.5 whose overshoot landed on the slow rise, so a 10 mV step reached 98.5% at 30 ns, fell back to 94% at 50 ns and took 195 ns to settle to 0.01%. Shorter resistors (28 um, 7.3 kohm) move the zero to about 16 MHz and cut that time to 166 ns at tt for 2 deg of phase margin at ff_hot. Runs 2026-12-25-settling and 2026-12-25-adc-driver, extracted.
+
+## Bias lines carry the last microvolts at 0.2 V (open)
+
+At 0.2 V the NMOS tail has 26 mV across it and runs in triode, so its gate-drain capacitance couples the tail node's 5 mV step into vbn, and bias turns that into a vbp disturbance through M7. vbp recovers through its diode M8 with a time constant of about 115 ns, and out follows it with 0.13 to 0.19 of its move, which holds the 0.01% time of a 10 mV step at 318 ns at tt with either nulling resistor. Holding inpairs' vbn pin or summing's vbp pin still in a copy of the netlist cut it to 253 and 243 ns. It is left as it is, because the step at VDD - 0.2 V, set by the single pair's bandwidth, takes 315 ns at tt. Run 2026-12-25-settling.
+
+## ngspice's pole-zero analysis gives nothing usable on the follower
+
+`pz` on the extracted follower returned 1885 poles, among them dozens of copies of one pair and several in the right half-plane of a circuit that settles, so it could not locate the doublet. The closed-loop poles and zeros come from a rational fit of the AC response instead (runs/2026-12-25-settling/doublet.py), raised in order until the fitted poles under 60 MHz stop moving. Run 2026-12-25-settling.
+
+## The settling window took in the next ramp
+
+The first settle runs stopped at tt with "not settled to 0.1 %" on a 10 mV step that had settled to 0.1 uV. measure.settle ended each step's window where the input had left its level by 1.25 mV, which the ramp to the next level covers in 3 ns, so the stretch that gives the final value held up to 1.2 mV of the ramp. The window now ends where the input has moved by a thousandth of the smallest step, and tests/test_settle.py keeps a step followed by a ramp as a case. Run 2026-12-25-adc-driver.
+
+## The second sample never opened its switch
+
+The first track deck held the sampling switch closed to the end of the run, so measure.track found no opening edge for the sample at VDD - 0.1 V and stopped. The switch clock now falls at 18 us and the run goes on for another 100 ns. Run 2026-12-25-adc-driver.
+
+## The sampling switch is weakest at mid-supply at ss_cold
+
+The bench's transmission gate (NMOS 20u/0.13u, PMOS 40u/0.13u) has 37 to 57 ohm at the range ends at tt but 901 ohm at VDD/2 at ss_cold, where both devices see only 0.57 V of gate drive at 0 C. With 2.2 pF that is a 2 ns time constant, well inside the buffer's own recovery, so the size was kept. A converter with a tighter track budget at low supply would need a bootstrapped switch. Run 2026-12-25-adc-driver.
+
+## Every antenna rule value logged as missing
+
+The first hand run of the kit's antenna deck passed sg13g2_tech_default.json as both rule-value files, and the deck then logged each rule value as missing, because it treats the technology file as empty when the two paths are equal. measure/antenna.py passes sg13g2_tech_mod.json as the technology file, as the kit's run_drc.py does. The deck merges the two files so that the default file's values win, although its log calls that file a fallback; both hold the same antenna limits today, and the tests read their limits from the default file. Run 2026-12-25-antenna.

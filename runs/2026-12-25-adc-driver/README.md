@@ -1,6 +1,6 @@
 # Driving a SAR ADC: characteristics at the three corners
 
-`make adc-driver` ran on commit 4bd7b92, with inpairs, summing and classab extracted from their layouts and bias from its schematic (the extracted view of the datasheet). The nulling resistors are 28 um long (7.3 kohm), as changed in run 2026-12-25-settling. The benches have no rows, so these figures are characteristics and judge nothing.
+`make adc-driver` ran on commit 34d9ed3, with every cell (bias, inpairs, summing and classab) extracted from the drawn macro and the joining wires' loads of run 2026-12-25-macro (the extracted view of the datasheet). The nulling resistors are 28 um long (7.3 kohm), as changed in run 2026-12-25-settling. A first run of the same target on commit 4bd7b92, with bias from its schematic and the core's joining loads, gave every figure here within 1 ns, 0.1 dB, 0.1 point of overshoot and 0.5 uV of noise; the files now hold the second run. The benches have no rows, so these figures are characteristics and judge nothing.
 
 | File | What it holds |
 |---|---|
@@ -30,23 +30,23 @@ Track time, from the switch closing until out and the capacitor both stay within
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| in at 0.1 V, capacitor from VDD - 0.1 V | 197.0 | 226.0 | 157.0 |
+| in at 0.1 V, capacitor from VDD - 0.1 V | 197.0 | 225.5 | 157.0 |
 | in at VDD - 0.1 V, capacitor from 0.1 V | 273.5 | 209.5 | 138.5 |
 
 Settling time from the input edge, worse of the two polarities at each level (ns):
 
 | Step | Band | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 10 mV at 0.2 V | 0.1 % | 111.8 | 174.5 | 83.3 |
-| | 0.01 % | 317.9 | 218.6 | 269.5 |
-| 10 mV at VDD/2 | 0.1 % | 99.5 | 112.5 | 72.1 |
-| | 0.01 % | 167.2 | 146.1 | 127.3 |
-| 10 mV at VDD - 0.2 V | 0.1 % | 272.5 | 237.8 | 105.4 |
-| | 0.01 % | 313.8 | 286.2 | 250.6 |
-| 0.1 V to VDD - 0.1 V | 0.1 % | 276.2 | 432.3 | 225.2 |
-| | 0.01 % | 539.1 | 545.5 | 438.3 |
-| VDD - 0.1 V to 0.1 V | 0.1 % | 265.1 | 361.7 | 199.7 |
-| | 0.01 % | 329.3 | 436.0 | 256.6 |
+| 10 mV at 0.2 V | 0.1 % | 111.5 | 173.9 | 83.3 |
+| | 0.01 % | 317.9 | 217.5 | 269.8 |
+| 10 mV at VDD/2 | 0.1 % | 99.2 | 113.3 | 72.1 |
+| | 0.01 % | 166.4 | 145.8 | 126.4 |
+| 10 mV at VDD - 0.2 V | 0.1 % | 272.5 | 237.5 | 105.4 |
+| | 0.01 % | 314.7 | 285.7 | 248.5 |
+| 0.1 V to VDD - 0.1 V | 0.1 % | 276.2 | 432.1 | 225.1 |
+| | 0.01 % | 538.4 | 545.0 | 438.4 |
+| VDD - 0.1 V to 0.1 V | 0.1 % | 264.9 | 361.3 | 199.7 |
+| | 0.01 % | 328.5 | 435.1 | 256.1 |
 
 Supply rejection, -20 log10 |out / supply|, least of the input at 0.1 V, VDD/2 and VDD - 0.1 V (dB), with the level where it is least:
 
@@ -63,19 +63,19 @@ Overshoot of 10 mV steps, worse polarity at 0.2 V, VDD/2 and VDD - 0.2 V (%):
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 pF | 0.03, 1.47, 3.25 | 0.01, 1.53, 0.01 | 3.08, 5.86, 0.30 |
-| 20 pF | 10.27, 15.02, 6.28 | 4.97, 13.28, 0.05 | 16.20, 19.92, 7.45 |
-| 30 pF | 18.55, 23.63, 11.49 | 12.69, 22.19, 1.49 | 24.32, 28.27, 15.10 |
+| 10 pF | 0.04, 1.53, 3.25 | 0.01, 1.57, 0.01 | 3.14, 5.93, 0.31 |
+| 20 pF | 10.30, 15.06, 6.30 | 5.00, 13.33, 0.05 | 16.24, 19.96, 7.48 |
+| 30 pF | 18.57, 23.65, 11.52 | 12.71, 22.22, 1.51 | 24.34, 28.29, 15.13 |
 
 Output noise from 1 Hz to 1 GHz, 1 kohm source included (uV rms):
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.2 V | 176.5 | 157.2 | 203.5 |
-| VDD/2 | 190.3 | 171.2 | 222.6 |
-| VDD - 0.2 V | 235.3 | 169.5 | 257.3 |
+| 0.2 V | 176.4 | 157.1 | 203.3 |
+| VDD/2 | 190.0 | 171.0 | 222.2 |
+| VDD - 0.2 V | 234.9 | 169.3 | 256.8 |
 
-The quantisation noise of an ideal converter with a 1.2 V full scale is 338.3 uV rms at 10 bits and 84.6 uV rms at 12 bits. Between 100 MHz and 1 GHz the total gains 0.66 to 1.62% of its power, under 0.9% of its rms, so the integral has converged. The 1 kohm source gives 10 to 23 uV of it and the buffer the rest.
+The quantisation noise of an ideal converter with a 1.2 V full scale is 338.3 uV rms at 10 bits and 84.6 uV rms at 12 bits. Between 100 MHz and 1 GHz the total gains 0.66 to 1.61% of its power, under 0.9% of its rms, so the integral has converged. The 1 kohm source gives 10 to 23 uV of it and the buffer the rest.
 
 ## Measurement floor
 
