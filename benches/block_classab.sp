@@ -22,6 +22,10 @@ vout out stageout dc 0 ac 1
 lfb out inn 1e9
 cfb inn 0 1
 
+* The DC loop has a second state with gp and gn near vss, which the operating point found once at
+* ss, 70 C, 1.32 V; a hint near the running levels keeps it on the follower's own state.
+.nodeset v(gp)={vdd-0.45} v(gn)=0.45
+
 * load
 rload out mid 20k
 vmid mid 0 {vdd/2}
@@ -81,6 +85,15 @@ let index = 0
 while index < count + 1
   let level_now = levels[index]
   alter vcm dc = levels[index]
+  op
+
+  * stop on an operating point that is not the follower's, so a wrong state never reaches the fit
+  let stray = abs(v(out) - v(inp))
+  if stray > 0.01
+    echo "error: out is $&stray V from inp at the common mode $&level_now V, not the follower's operating point"
+    quit 1
+  end
+
   alter cshort 1
   alter vgp acmag = 1
   ac dec 5 1 100meg

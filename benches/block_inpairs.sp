@@ -21,12 +21,16 @@ xab lt lb gp gn out vbn vbp enb enp vdd 0 classab
 lfb out inn 1e9
 cfb inn 0 1
 
+* The DC loop has a second state with gp and gn near vss, which the operating point found once at
+* ss, 70 C, 1.32 V; a hint near the running levels keeps it on the follower's own state.
+.nodeset v(gp)={vdd-0.45} v(gn)=0.45
+
 * load
 rload out mid 20k
 vmid mid 0 {vdd/2}
 cload out 0 10p
 
-.save v(vdd) v(inp) v(inn) i(vnd1) i(vnd2) i(vpd1) i(vpd2)
+.save v(vdd) v(inp) v(inn) v(out) i(vnd1) i(vnd2) i(vpd1) i(vpd2)
 .options method=gear reltol=1e-5
 .control
 set num_threads=1
@@ -53,6 +57,14 @@ let index = 0
 while index < count + 1
   alter vcm dc = levels[index]
   op
+
+  * stop on an operating point that is not the follower's, so a wrong state never reaches the fit
+  let stray = abs(v(out) - v(inp))
+  let level_now = levels[index]
+  if stray > 0.01
+    echo "error: out is $&stray V from inp at the common mode $&level_now V, not the follower's operating point"
+    quit 1
+  end
   let tail_n = i(vnd1) + i(vnd2)
   let tail_p = i(vpd1) + i(vpd2)
   set tail_n_value = "$&tail_n"

@@ -59,10 +59,10 @@ You need ngspice 45, xschem, Magic, OpenVAF, IHP's kit under `$PDK_ROOT/ihp-sg13
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the four schematics into build/xschem, draws the core into build/layout, compiles the Verilog-A model into build/model and runs every bench at the typical corner, writing build/results-tt.md |
-| `make test` | runs the measurement tests, draws the core, measures its substrate-tie distance and wide-metal spacing, then runs `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR |
+| `make` | netlists the four schematics into build/xschem (and the levels above, without their wire loads, into build/spice), draws the whole buffer into build/layout (every cell's GDS and tolrailbuffer's LEF), compiles the Verilog-A model into build/model and runs every bench at the typical corner, writing build/results-tt.md |
+| `make test` | runs the measurement tests, draws the whole buffer, measures its substrate-tie distance and wide-metal spacing, runs the kit's KLayout antenna deck on it (measure/antenna.py, one thread), then runs `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on any antenna violation, on SIGNOFF FAIL or on ERROR |
 
-Records too long for CI are make targets that write to runs/: `make headroom` (Vds - Vdsat of every stacked device, --schematic), `make crossings`, `make nqs` (the loop with non-quasi-static pairs), `make mismatch` (offset sigma with one block's mismatch at a time), `make sigma` (offset sigma at 100 mismatch samples on the schematic and on the extracted blocks), `make power-down` (the sleep and wake benches at the three corners, each case's figures kept), `make views` (every row's bench at the three corners on the schematic, the extracted blocks and the model), `make model-records` (the model's follower error on a 0.1 mV grid, a 64-period 1 kHz spectrum, and its 10 kHz THD beside the transistors'), `make plots` (the datasheet's curves, doc/plots.py), `make adc-driver` (track time, settling, supply rejection, output noise and larger loads at the three corners, with the curves of doc/adc_plots.py) and `make picture` (doc/core.png from the built GDS). Their configurations outside signoff/ are in records/.
+Records too long for CI are make targets that write to runs/: `make headroom` (Vds - Vdsat of every stacked device, --schematic), `make crossings`, `make nqs` (the loop with non-quasi-static pairs), `make mismatch` (offset sigma with one block's mismatch at a time), `make sigma` (offset sigma at 100 mismatch samples on the schematic and on the extracted blocks), `make power-down` (the sleep and wake benches at the three corners, each case's figures kept), `make views` (every row's bench at the three corners on the schematic, the extracted blocks and the model), `make model-records` (the model's follower error on a 0.1 mV grid, a 64-period 1 kHz spectrum, and its 10 kHz THD beside the transistors'), `make plots` (the datasheet's curves, doc/plots.py), `make adc-driver` (track time, settling, supply rejection, output noise and larger loads at the three corners, with the curves of doc/adc_plots.py) and `make picture` (doc/tolrailbuffer.png and doc/core.png from the built GDS). Their configurations outside signoff/ are in records/.
 
 CI runs `bash .ci/run`, which installs what the checks use and calls `make test`.
 
@@ -74,13 +74,13 @@ The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer
 
 | Cell | Ports | File |
 |---|---|---|
-| bias | vdd vss en vbn vbnc vbp vbpc enb enp | xschem/bias.sch |
-| inpairs | inp inn vbn vbp nd1 nd2 pd1 pd2 vdd vss | xschem/inpairs.sch |
-| summing | nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn vdd vss | xschem/summing.sch |
-| classab | lt lb gp gn out vbn vbp enb enp vdd vss | xschem/classab.sch |
+| bias | vdd vss en vbn vbnc vbp vbpc enb enp | xschem/bias.sch, layout/bias.tcl |
+| inpairs | inp inn vbn vbp nd1 nd2 pd1 pd2 vdd vss | xschem/inpairs.sch, layout/inpairs.tcl |
+| summing | nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn vdd vss | xschem/summing.sch, layout/summing.tcl |
+| classab | lt lb gp gn out vbn vbp enb enp vdd vss | xschem/classab.sch, layout/classab.tcl |
 | core | inp inn out vbn vbnc vbp vbpc enb enp vdd vss | spice/core.spice, layout/core.tcl |
-| rropamp | inp inn out en vdd vss | spice/rropamp.spice |
-| tolrailbuffer | in out en vdd vss | spice/tolrailbuffer.spice |
+| rropamp | inp inn out en vdd vss | spice/rropamp.spice, layout/top.tcl |
+| tolrailbuffer | in out en vdd vss | spice/tolrailbuffer.spice, layout/top.tcl |
 
 The four leaf cells are xschem schematics with each device's size argued beside it, edited directly. inpairs, summing and classab were first typed out in label style by a drafting script, which is retired. Their layouts are Magic Tcl procs in layout/ that place the kit's device generators and wire them by coordinates. layout/core.tcl places the three cells side by side with abutting rails and joins their ports in a Metal5 channel above them. bias stays a schematic. The levels above the leaf cells are hand-written SPICE.
 
@@ -91,8 +91,8 @@ doc/core.png is generated by `make picture` (layout/render.py) from the built GD
 | Folder | Contents |
 |---|---|
 | benches/ | one ngspice deck a bench, named as in the configurations |
-| layout/ | the core's Magic Tcl, the EXTBlock fix for rppd and the picture script |
-| measure/ | Python that turns written data into figures: loop gain, THD, start-up, step, slew, layout rules, wiring capacitance and the datasheet's curves |
+| layout/ | the Magic Tcl of every cell (build.tcl draws them all), the EXTBlock fix for rppd and the picture script |
+| measure/ | Python that turns written data into figures: loop gain, THD, start-up, wake, step, slew, settling, track time, supply rejection, output noise, layout rules, the antenna check, wiring capacitance and the datasheet's curves |
 | model/ | the Verilog-A model (tolrailbuffer.va), its fit from the block benches (fit.py), the model bench (bench.py) and the runner that puts any bench deck on the fitted model (view.py) |
 | records/ | configurations and netlist scripts for the records outside CI |
 | tests/ | pytest cases for measure/, their inputs in tests/cases, planted faults in tests/faults |
@@ -107,7 +107,7 @@ Follower benches drive `in` through 1 kohm and load `out` with 20 kohm to VDD/2 
 |---|---|---|
 | openloop | gain_db | rropamp open loop at 0.1 Hz, DC loop closed through 1 GH so out rests at VDD/2 |
 | loop | pm_deg, ugf_mhz at every input level; loop gain at both range ends | loop broken by a series source at inn, input on a 50 mV grid from 0.1 V to VDD - 0.1 V, margins by measure.loopgain |
-| follower_dc | offset_shift_mv; out - in at 0.1 V, VDD/2 and VDD - 0.1 V | DC sweep in 2 mV steps |
+| follower_dc | offset_shift_mv; out - in at 0.1 V, VDD/2 and VDD - 0.1 V | DC sweep in 2 mV steps; in signoff/macro.toml on the drawn macro alone |
 | offset_mc | vos_low_mv, vos_high_mv | offset at 0.2 V and VDD - 0.2 V, one mismatch sample a run |
 | thd | thd_db | 0.8 Vpp at 10 kHz on VDD/2, two whole periods on a 100 ns grid after one to settle |
 | supply | iq_ua | mean supply current of a transient at rest |
@@ -115,24 +115,23 @@ Follower benches drive `in` through 1 kohm and load `out` with 20 kohm to VDD/2 
 | step | overshoot_pct | 10 mV steps up and down at 0.2 V, VDD/2 and VDD - 0.2 V |
 | slew | slew_vus, fold node excursions | full-range steps and 100 mV steps in the pair overlap, nets only |
 | class_ab | ab_min_pct | the slew bench's steps, least class-AB branch current as % of rest; device probes, so --schematic outside CI |
-| startup | t_start_us for three cases | 1 us and 100 us supply ramps, and a zero-current state held through the operating point and released |
+| startup | t_start_us and startup_branch_na for three cases | 1 us and 100 us supply ramps, and a zero-current state held through the operating point and released; nets only (out, in, nr, su), with kit copies of M2 and M3 held at the voltages of nb1, nr, m2d and pb for the start-up branch's current |
 | sleep | iq_pd_ua, out_leak_na | en low after a 1 us supply ramp, in and out each held at 0.1 V and VDD - 0.1 V; 0 V sources in the buffer's vdd and out pins carry the figures, the load and the source holding out sit beyond them |
 | wake | wake_us for eight cases | en rising after a 100 us and a 200 ns sleep, along a 10 us ramp, and after a supply ramp with en low, in at 0.3 V and VDD - 0.3 V; nets only (out, in, nr, su) |
 | noise | en_1k_nv | .noise at 1 kHz, including the 1 kohm source's 4 nV/rtHz |
 | headroom | Vds - Vdsat of every stacked device, output currents | at rest and at both range ends; device probes, so --schematic outside CI |
-| block_bias | iref_ua, vbn_v, vbnc_v, vbp_v, vbpc_v, iq_bias_ua | bias alone after a 1 us supply ramp |
+| block_bias | iref_ua, vnr_mv, su_mv, vbn_v, vbnc_v, vbp_v, vbpc_v, iq_bias_ua | bias alone after a 1 us supply ramp; nets only, the reference current from a kit copy of M2 held at its nets' voltages |
 | block_inpairs | gm_n, gm_p (uS) and both tail currents (uA) at 0.1 V, VDD/2, VDD - 0.1 V | the four cells with 0 V sources in the fold ports, DC loop through 1 GH, 50 mV common-mode grid, curves in block_inpairs.txt |
 | block_summing | rout_gp, rout_gn (Mohm), the pairs' current imbalance (nA) | test sources between summing and classab, same loop and grid |
 | block_classab | rest_current_ua, rout_kohm, swing into the load; gm of the output devices, gate-node capacitance, output resistance and the first stage's short-circuit transconductance against level | 0 V sources in classab's vdd, out, gp and gn ports; AC runs with gp, gn and the input driven in turn at every level of the same grid, curves in block_classab.txt and block_classab_first.txt |
 | model | ugf_err_pct, each level's model and transistor UGF, p1_hz | command bench (model/bench.py): runs the three block benches, fits the model, then the loop bench's set-up at 0.1 V, VDD/2 and VDD - 0.1 V on the model and on the transistors |
-| core_follower | offset_shift_mv | the drawn core as a follower fed by the bias schematic (signoff/core.toml) |
 | track | track_low_ns, track_high_ns, track_ns; the switch's ron at 0.1 V, VDD/2 and VDD - 0.1 V | a 2 pF cap_cmim reset to the opposite range end and switched onto out by a transmission gate; time until out and the capacitor stay within 73 uV |
 | settle | t_small_0p1_ns, t_small_0p01_ns, t_full_0p1_ns, t_full_0p01_ns | 10 mV steps at 0.2 V, VDD/2 and VDD - 0.2 V and full-range steps both ways, to 0.1% and 0.01% of the step, on a 1 uV floor |
 | psrr | psrr_vdd_1k_db, psrr_vdd_100k_db, psrr_vss_1k_db, psrr_vss_100k_db | AC on vdd and then on vss at 0.1 V, VDD/2 and VDD - 0.1 V, least of the three |
 | noise_out | out_noise_uv at each level, out_noise_max_uv | .noise at the output from 1 Hz to 1 GHz at 0.2 V, VDD/2 and VDD - 0.2 V, integrated by measure.outnoise |
 | step_load | overshoot_pct | the step bench with the load capacitance cl, run with --at cl=10p,20p,30p |
 
-The start-up time is the last moment at which the circuit was not running, counted from 90% of the supply or from the release. Running means that out is within 5 mV of in, that the reference resistor's voltage is within 2% of its value from a separate operating point, and that the start-up branch carries under 1% of the reference current. A run that ends without running prints the whole 60 us window, so it fails. The wake time is counted the same way from en crossing VDD/2, with out within 1 mV of in, the reference resistor within 2% of its value in an operating point with en high, and su under 50 mV, where the start-up device carries under 1% of the reference current at ff_hot.
+The start-up time is the last moment at which the circuit was not running, counted from 90% of the supply or from the release. Running means that out is within 5 mV of in, that the reference resistor's voltage is within 2% of its value from a separate operating point, that su is under 50 mV, and that the start-up branch carries under 1% of the reference current. Since bias is extracted, the branch's current is read from nets: the bench holds kit copies of M2 and M3 at the voltages of nb1, nr, m2d and pb, and whatever pb carries beyond M2's current is the start-up branch's. A run that ends without running prints the whole 60 us window, so it fails. The wake time is counted the same way from en crossing VDD/2, with out within 1 mV of in, the reference resistor within 2% of its value in an operating point with en high, and su under 50 mV, where the start-up device carries under 1% of the reference current at ff_hot.
 
 ## What is not met
 

@@ -225,3 +225,7 @@ The bench's transmission gate (NMOS 20u/0.13u, PMOS 40u/0.13u) has 37 to 57 ohm 
 ## Every antenna rule value logged as missing
 
 The first hand run of the kit's antenna deck passed sg13g2_tech_default.json as both rule-value files, and the deck then logged each rule value as missing, because it treats the technology file as empty when the two paths are equal. measure/antenna.py passes sg13g2_tech_mod.json as the technology file, as the kit's run_drc.py does. The deck merges the two files so that the default file's values win, although its log calls that file a fallback; both hold the same antenna limits today, and the tests read their limits from the default file. Run 2026-12-25-antenna.
+
+## The model's fit took a second operating point of block_summing
+
+In the model view at ss, 70 C and 1.32 V, the follower missed by 146 mV at VDD - 0.1 V. At the 1.15 V level of block_summing the operating point had settled in a second state of the bench's DC loop, with gp at 87 mV, gn at 72 mV and out 167 mV from inp, and the fit took its 4.5 kohm output resistance without complaint (worst curve residual 1595%). The three block benches now give the operating point a hint near the running levels (`.nodeset` on gp and gn), which leaves every figure at ff_hot unchanged to the printed digit, and stop with an error wherever out ends more than 10 mV from inp, so a wrong state never reaches the fit. records/tolrailbuffer-model.toml also runs bias extracted now, as the sign-off does. Run 2026-12-25-macro-views.
