@@ -1,10 +1,10 @@
 # tolrailbuffer
 
-tolrailbuffer is a rail-to-rail unity-gain buffer that drives the SAR ADC of a wearable sensor hub. It is built on IHP SG13G2 with sg13_lv devices only and runs from 1.14 V to 1.32 V between 0 C and 70 C. Its main figure is the follower's systematic offset, which moves by at most 3 mV as the input goes from 0.1 V to VDD - 0.1 V, so the ADC sees one constant offset wherever the sensor signal sits. The datasheet is doc/datasheet.md.
+tolrailbuffer is a rail-to-rail unity-gain buffer that drives the SAR ADC of a wearable sensor hub. It is built on IHP SG13G2 with sg13_lv devices only and runs from 1.14 V to 1.32 V between 0 C and 70 C. Its main figure is the follower's systematic offset, which moves by at most 3 mV as the input goes from 0.1 V to VDD - 0.1 V, so the ADC sees one constant offset wherever the sensor signal sits. It is delivered as one hard macro, 332.66 um by 64 um (0.0213 mm2), with its GDS built from the Magic scripts in layout/ and a LEF for placement. The datasheet is doc/datasheet.md.
 
 The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases two input pairs that fold into one summing stage. The summing stage drives a push-pull output through a Monticelli class-AB pair, and two Miller capacitors with nulling resistors compensate the loop.
 
-The enable pin en (active high, CMOS levels on the buffer's own VDD) takes the buffer into power-down. bias turns en into enb and enp through two inverters, and every clamp in bias and classab takes its gate from one of them, so all release at one threshold. With en low the reference, the start-up branch, both tails, the fold sources and sinks, the class-AB stacks and both output devices are off, the supply current is under 0.3 uA, and out is released so that another driver can hold the ADC input. With en high the buffer is back within 1 mV of its input within 2.6 us (extracted core, run 2026-12-25-power-down).
+The enable pin en (active high, CMOS levels on the buffer's own VDD) takes the buffer into power-down. bias turns en into enb and enp through two inverters, and every clamp in bias and classab takes its gate from one of them, so all release at one threshold. With en low the reference, the start-up branch, both tails, the fold sources and sinks, the class-AB stacks and both output devices are off, the supply current is under 0.3 uA, and out is released so that another driver can hold the ADC input. With en high the buffer is back within 1 mV of its input within 3.3 us (extracted macro, run 2026-12-25-macro-views).
 
 ```
           +----------------------- bias ------------------------+
@@ -24,34 +24,38 @@ The enable pin en (active high, CMOS levels on the buffer's own VDD) takes the b
 
 ## Results
 
-The figures below come from `make views` on commit 7b2f5c1 (run 2026-12-25-power-down-views). The View column says where each comes from: E is the extracted view (inpairs, summing and classab extracted from their drawn layouts, bias from its schematic, the joining wires' loads from the core's extraction) and M the Verilog-A model fitted from the block benches. Each figure is the worst at that corner over the bench's conditions. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every row but the power-down rows is taken with en tied to vdd. The datasheet (doc/datasheet.md) gives every row in the schematic, extracted and model views, with the curves.
+The figures below come from `make views` (run 2026-12-25-macro-views). The View column says where each comes from: E is the extracted view, in which bias, inpairs, summing and classab run as extracted from the drawn macro and the wires that join them carry the loads read from the macro's own extraction (run 2026-12-25-macro), and M is the Verilog-A model fitted from the block benches. Each figure is the worst at that corner over the bench's conditions. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every row but the power-down rows is taken with en tied to vdd. The datasheet (doc/datasheet.md) gives every row in the schematic, extracted and model views, with the curves.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Open-loop DC gain, out at VDD/2 | >= 70 dB | E | 80.7 | 79.9 | 77.1 | met |
-| Follower phase margin, input 0.1 V to VDD - 0.1 V | >= 55 deg | E | 68.8 | 72.9 | 62.4 | met |
-| Follower unity-gain frequency, lowest | >= 3 MHz | E | 3.67 | 3.70 | 4.63 | met |
-| Follower unity-gain frequency at ss, 1.14 V, 70 C | >= 3 MHz | E | | 3.14 | | met |
+| Follower phase margin, input 0.1 V to VDD - 0.1 V | >= 55 deg | E | 64.9 | 67.6 | 60.4 | met |
+| Follower unity-gain frequency, lowest | >= 3 MHz | E | 3.61 | 3.59 | 4.54 | met |
+| Follower unity-gain frequency at ss, 1.14 V, 70 C | >= 3 MHz | E | | 3.08 | | met |
 | Systematic offset shift, 1.14-1.32 V, 0-70 C | <= 3 mV | E | 0.20 | 0.20 | 0.21 | met |
-| Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 1.07 | 1.37 | 0.90 | met |
-| Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 1.47 | 1.49 | 1.35 | met |
-| THD, 0.8 Vpp 10 kHz at 1.14 V | <= -56 dB | E | -70.6 | -66.3 | -73.6 | met |
+| Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 1.17 | 1.43 | 1.02 | met |
+| Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 1.58 | 1.62 | 1.43 | met |
+| THD, 0.8 Vpp 10 kHz at 1.14 V | <= -56 dB | E | -70.6 | -66.4 | -73.6 | met |
 | Quiescent supply current | <= 250 uA at tt | E | 182 | | | met |
-| Tracking error on a 0.1 V to VDD - 0.1 V triangle | <= 10 mV | E | 0.62 | 0.61 | 0.54 | met |
-| 10 mV step overshoot | <= 20 % | E | 2.2 | 0.003 | 5.7 | met |
-| Start-up time, three cases | <= 20 us | E | 3.3 | 4.2 | 2.1 | met |
-| Model UGF error against the transistors | <= 15 % | M against E | 2.1 | 1.7 | 4.5 | met |
+| Tracking error on a 0.1 V to VDD - 0.1 V triangle | <= 10 mV | E | 0.64 | 0.61 | 0.55 | met |
+| 10 mV step overshoot | <= 20 % | E | 3.3 | 1.6 | 5.9 | met |
+| Start-up time, three cases | <= 20 us | E | 3.2 | 4.2 | 2.0 | met |
+| Model UGF error against the transistors | <= 15 % | M against E | 1.8 | 1.7 | 2.6 | met |
 | Supply current with en low | <= 1 uA | E | 0.021 | 0.0018 | 0.29 | met |
 | Current into the released out pin with en low | <= 1000 nA | E | 7.8 | 0.37 | 151 | met |
-| Wake time, eight cases | <= 10 us | E | 1.30 | 2.59 | 1.08 | met |
+| Wake time, eight cases | <= 10 us | E | 1.68 | 3.25 | 1.12 | met |
+| Drawn macro's offset shift, 0.1 V to VDD - 0.1 V (plan) | <= 1 mV | E, macro alone | 0.15 | | | met |
+| Macro area (plan) | <= 22,000 um2 | layout | 21,290 | | | met |
 | Open-loop DC gain (stretch) | >= 80 dB | E | 80.7 | 79.9 | 77.1 | missed at ss_cold and ff_hot |
-| Slew rate, slower edge (stretch) | >= 5 V/us | E | 5.36 | 3.26 | 9.21 | missed at ss_cold |
+| Slew rate, slower edge (stretch) | >= 5 V/us | E | 5.56 | 3.36 | 9.33 | missed at ss_cold |
 | Quiescent supply current at every corner (stretch) | <= 250 uA | E | 182 | 125 | 275 | missed at ff_hot |
 | Input noise at 1 kHz (reported) | | E | 193 | 193 | 198 | nV/rtHz |
 
-At 100 mismatch samples the offset sigma is 1.45 and 1.89 mV at tt on the extracted view and 1.29 and 1.79 mV on the schematic (run 2026-12-25-sigma). The 30-sample figures in the table move by about 13% from one set of draws to the next.
+At 100 mismatch samples the offset sigma is 1.45 and 1.89 mV at tt and 1.29 and 1.79 mV on the schematic (run 2026-12-25-sigma, taken before bias was drawn, with bias from its schematic). The 30-sample figures in the table move by about 13% from one set of draws to the next.
 
-The drawn core passes the kit's DRC and LVS in signoff/core.toml. On the core alone, fed by the bias schematic, the offset shift is 0.22 mV worst against the plan's 1 mV. Both planted Miller faults (both capacitors at half their value) bring the phase margin down to 26 to 41 deg and the overshoot up to 26 to 41%, and they move the model's fitted dominant pole and UGF (run 2026-12-25-model-records). Two planted power-down faults guard the new mode: the start-up branch left out of power-down draws 18 to 32 uA with en low, and the nb1 clamp on the wrong enable phase holds the reference down after en rises, so the wake bench ends not running, both at every corner (run 2026-12-25-ci-power-down). What is not met stands at the end of this file, in signoff/pending and in doc/design_review.rst.
+The whole buffer passes the kit's DRC and LVS on every cell and on the two top cells, its LEF passes signoff's checks, its area is within the plan's budget, and the kit's antenna deck finds no violation on it (run 2026-12-25-macro). On the drawn macro alone the offset shift is 0.15 mV at tt against the plan's 1 mV. Every planted fault is caught at every corner: both Miller faults (both capacitors at half their value) fail the phase margin and overshoot rows and move the model's fitted dominant pole and UGF, the three start-up faults and the two power-down faults reach the extracted bias through layout/bias.tcl, and the layout fault fails LVS (run 2026-12-25-ci-macro). What is not met stands at the end of this file, in signoff/pending and in doc/design_review.rst.
+
+For a SAR converter the buffer brings a 2 pF sampling capacitor from the opposite range end to within 73 uV (1/4 LSB at 12 bits) in 274 ns at tt and 226 ns at ss_cold, and 10 mV steps settle to 0.01% within 318 ns. Its output noise over its whole bandwidth is 190 uV rms at VDD/2 at tt, about twice the quantisation noise of a 12-bit converter at 1.2 V, so a 12-bit converter needs a filter or averaging. The datasheet's section on driving a SAR ADC has every figure (run 2026-12-25-adc-driver).
 
 ## Set-up
 
@@ -68,7 +72,9 @@ CI runs `bash .ci/run`, which installs what the checks use and calls `make test`
 
 ## Sign-off
 
-The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the extracted blocks, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited) and to the project's own power-down rows (iq_pd, out_leak and wake, every corner), runs the model bench and plants the start-up faults, the half-Miller fault (once aimed at pm, once at stability) and the two power-down faults (startup_not_held_off aimed at iq_pd, nb1_clamp_on_enp aimed at wake). signoff/core.toml checks the drawn core's DRC and LVS, runs its own row and plants the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdicts are SIGNOFF PASS for signoff/tolrailbuffer.toml and SIGNOFF OPEN for signoff/core.toml, whose one open row is the core's offset row, pending until bias has a layout (run 2026-12-25-ci-power-down). CI takes about 11 minutes on 8 cores.
+The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the four leaf cells extracted from their layouts, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited) and to the project's own power-down rows (iq_pd, out_leak and wake, every corner), runs the model bench and plants the start-up faults, the half-Miller fault (once aimed at pm, once at stability) and the two power-down faults (startup_not_held_off aimed at iq_pd, nb1_clamp_on_enp aimed at wake). The faults in bias patch layout/bias.tcl and xschem/bias.sch alike and rebuild both. signoff/macro.toml checks the whole macro: DRC and LVS of every cell and of both top cells, tolrailbuffer's LEF, the area goal, one row on the drawn macro alone (the follower's offset shift against the plan's 1 mV) and the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdicts are SIGNOFF PASS for both configurations, and signoff/pending is empty (run 2026-12-25-ci-macro). CI takes about 15 minutes on 8 cores.
+
+signoff does not check antennas, so `make test` runs the kit's KLayout antenna deck on the whole buffer's GDS itself (measure/antenna.py, one thread). It fails on any violation, on a report it cannot read and on a missing one.
 
 ## Cells and files
 
@@ -82,11 +88,23 @@ The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer
 | rropamp | inp inn out en vdd vss | spice/rropamp.spice, layout/top.tcl |
 | tolrailbuffer | in out en vdd vss | spice/tolrailbuffer.spice, layout/top.tcl |
 
-The four leaf cells are xschem schematics with each device's size argued beside it, edited directly. inpairs, summing and classab were first typed out in label style by a drafting script, which is retired. Their layouts are Magic Tcl procs in layout/ that place the kit's device generators and wire them by coordinates. layout/core.tcl places the three cells side by side with abutting rails and joins their ports in a Metal5 channel above them. bias stays a schematic. The levels above the leaf cells are hand-written SPICE.
+The four leaf cells are xschem schematics with each device's size argued beside it, edited directly. inpairs, summing and classab were first typed out in label style by a drafting script, which is retired. The levels above the leaf cells are hand-written SPICE, and spice/rropamp.spice and spice/tolrailbuffer.spice carry the joining wires' loads, read from the macro's extraction, for simulation only. `make netlist` copies the three levels into build/spice without those loads, and LVS compares the layout with the copies.
 
-![Drawn core: inpairs, summing and classab](doc/core.png)
+Every cell is drawn by a Magic Tcl proc in layout/ that places the kit's device generators and wires them by coordinates, and layout/build.tcl draws them all in one Magic run, fails on any Magic DRC error or Tcl error, and writes each cell's GDS and tolrailbuffer's LEF. layout/core.tcl places inpairs, summing and classab side by side with abutting rails and joins their ports in a Metal5 channel above them. layout/top.tcl places bias (57.62 um by 64 um) 2 um left of the core, bridges the rails on Metal2, extends the core's vbn and vbp channel rows over bias and runs vbnc, vbpc, enb and enp on four Metal5 tracks above the channel. tolrailbuffer straps inn to out on a fifth track. Every internal net of bias that a bench reads (nr, su, nb1, pb, m2d and the replica nodes) carries a label, so the extraction keeps its name.
 
-doc/core.png is generated by `make picture` (layout/render.py) from the built GDS.
+![The whole buffer: bias, inpairs, summing and classab](doc/tolrailbuffer.png)
+
+doc/tolrailbuffer.png and doc/core.png are generated by `make picture` (layout/render.py) from the built GDS. The macro measures 332.66 um by 64 um, 21,290 um2 as signoff reports it. Its pins, from build/layout/tolrailbuffer.lef, with the origin at the lower left corner:
+
+| Pin | Layer | x (um) | y (um) | Edge |
+|---|---|---|---|---|
+| in | Metal4 | 69.85 to 70.35 | 39.04 to 64.00 | top |
+| out | Metal4 | 280.02 to 280.52 | 63.70 to 64.00 | top |
+| en | Metal4 | 22.97 to 23.47 | 33.70 to 64.00 | top |
+| vdd | Metal2 | 57.62 to 59.62 | 49.01 to 64.00 | top |
+| vss | Metal2 | 55.60 to 60.62 | 0.00 to 2.00 | bottom |
+
+Every other piece of metal lies under the LEF's obstructions. Metal1 to Metal5 are obstructed over nearly the whole macro and TopMetal1 only over the Miller capacitors at the right end (x 281.7 to 330.9 um), so TopMetal2 is free to route over the macro.
 
 | Folder | Contents |
 |---|---|
@@ -135,6 +153,8 @@ The start-up time is the last moment at which the circuit was not running, count
 
 ## What is not met
 
-The slew rate (a stretch row) is 3.26 V/us at ss_cold against 5 V/us, because the top of the rising edge runs on the NMOS tail alone, and the three attempts in run 2026-12-25-slew show that the phase margin pays for any more. The quiescent current at ff_hot (275 uA, the project's own stretch row) and the open-loop gain stretch row at ss_cold and ff_hot are missed too. The design review record lists the plan's aims that are not met: the 66 dB range-end loop gain (48 dB at ff_hot), the rest current's tracking over the corners and the 2 UT headroom for the NMOS cascodes at ff 70 C. The out pin's leakage with en low is 151 nA at ff_hot against the plan's aim of 0.1 uA (the limit is 1 uA), because the output NMOS keeps its 0.8 um length for gain and leaks about 105 nA there. signoff/pending holds one row, the core's own offset row, which signoff judges only once every cell of its bench is drawn, and bias is still a schematic.
+The slew rate (a stretch row) is 3.36 V/us at ss_cold against 5 V/us, because the top of the rising edge runs on the NMOS tail alone, and the three attempts in run 2026-12-25-slew show that the phase margin pays for any more. The quiescent current at ff_hot (275 uA, the project's own stretch row) and the open-loop gain stretch row at ss_cold and ff_hot are missed too. The design review record lists the plan's aims that are not met: the 66 dB range-end loop gain (48 dB at ff_hot), the rest current's tracking over the corners and the 2 UT headroom for the NMOS cascodes at ff 70 C. The out pin's leakage with en low is 151 nA at ff_hot against the plan's aim of 0.1 uA (the limit is 1 uA), because the output NMOS keeps its 0.8 um length for gain and leaks about 105 nA there.
+
+A 10 mV step at 0.2 V still takes 318 ns to settle to 0.01% at tt, because the NMOS tail runs in triode there and its step reaches vbp through vbn, which recovers in about 115 ns. It was left because the step at VDD - 0.2 V, set by the single pair's bandwidth, takes 315 ns (design review U3, run 2026-12-25-settling). The full-range rise at tt takes 538 ns to 0.01%, 111 ns longer than with the earlier 9.4 kohm nulling resistors, because its own slow tail now just crosses the band. signoff/pending is empty.
 
 The specification has no logic, so there is no OpenROAD flow, no logic bench and no logic fault.

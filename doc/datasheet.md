@@ -1,8 +1,8 @@
 # tolrailbuffer datasheet
 
-tolrailbuffer is a rail-to-rail unity-gain buffer for the input of a SAR ADC, built on IHP SG13G2 with sg13_lv devices only. It follows an input anywhere from 0.1 V to VDD - 0.1 V on a 1.14 V to 1.32 V supply between 0 C and 70 C, and its systematic offset moves by no more than 0.22 mV over that range, so the ADC behind it sees one constant offset wherever the sensor signal sits. It draws 182 uA at 1.2 V and 27 C and drives 20 kohm in parallel with 10 pF. With en low it draws under 0.3 uA, releases its output and wakes within 2.6 us. These figures come from the extracted layout (runs 2026-12-25-power-down-views and 2026-12-25-power-down).
+tolrailbuffer is a rail-to-rail unity-gain buffer for the input of a SAR ADC, built on IHP SG13G2 with sg13_lv devices only. It follows an input anywhere from 0.1 V to VDD - 0.1 V on a 1.14 V to 1.32 V supply between 0 C and 70 C, and its systematic offset moves by no more than 0.22 mV over that range, so the ADC behind it sees one constant offset wherever the sensor signal sits. It draws 182 uA at 1.2 V and 27 C and drives 20 kohm in parallel with 10 pF. With en low it draws under 0.3 uA, releases its output and wakes within 3.3 us. It is delivered as one hard macro of 332.66 um by 64 um with a LEF. These figures come from the extracted macro (runs 2026-12-25-macro-views and 2026-12-25-macro).
 
-The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases an NMOS and a PMOS input pair. Both pairs fold into one summing stage, whose cascode mirror turns their currents into one signal at the output gates. A Monticelli floating current source holds the push-pull output's rest current, and two Miller capacitors with nulling resistors compensate the loop. Where both pairs conduct, in the middle of the range, their transconductances add and the unity-gain frequency is 2.5 to 3 times that at the range ends (12.0 MHz against 4.7 and 3.7 MHz at tt, extracted).
+The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases an NMOS and a PMOS input pair. Both pairs fold into one summing stage, whose cascode mirror turns their currents into one signal at the output gates. A Monticelli floating current source holds the push-pull output's rest current, and two Miller capacitors with nulling resistors compensate the loop. Where both pairs conduct, in the middle of the range, their transconductances add and the unity-gain frequency is 2.3 to 2.9 times that at the range ends (10.5 MHz against 4.6 and 3.6 MHz at tt, extracted, run 2026-12-25-macro-views).
 
 ```
           +----------------------- bias ------------------------+
@@ -20,9 +20,9 @@ The amplifier is a complementary-input folded cascode with a floating class-AB o
     +----------------------- unity feedback (tolrailbuffer) ----------+
 ```
 
-![Drawn core: inpairs, summing and classab](core.png)
+![The whole buffer: bias, inpairs, summing and classab](tolrailbuffer.png)
 
-The drawn core (inpairs, summing and classab) measures 273 um by 64 um, the bounding box of the GDS that `make layout` builds. bias is delivered as a schematic. The picture is generated from the built GDS by `make picture` (layout/render.py).
+The macro measures 332.66 um by 64 um (21,290 um2), the bounding box of the GDS that `make layout` builds, with bias (57.62 um wide) at the left and the core (inpairs, summing and classab, 273.04 um wide) 2 um to its right. The picture is generated from the built GDS by `make picture` (layout/render.py).
 
 ## Pins
 
@@ -34,7 +34,19 @@ The drawn core (inpairs, summing and classab) measures 273 um by 64 um, the boun
 | vdd | supply | 1.14 V to 1.32 V |
 | vss | ground | substrate and ground |
 
-The cell tolrailbuffer (spice/tolrailbuffer.spice) is the op amp rropamp (inp, inn, out, en, vdd, vss) with inn tied to out. If you need the op amp in another feedback network, instantiate rropamp, but note that it is characterised only as a follower. The drawn core brings out the bias lines vbn, vbnc, vbp and vbpc and the enable phases enb and enp so that the bias cell can be placed beside it.
+The cell tolrailbuffer (spice/tolrailbuffer.spice) is the op amp rropamp (inp, inn, out, en, vdd, vss) with inn tied to out. If you need the op amp in another feedback network, instantiate rropamp, whose layout is the same macro without the strap, but note that it is characterised only as a follower.
+
+The pins of the macro, from its LEF (build/layout/tolrailbuffer.lef, written by `make layout`), with the origin at the lower left corner:
+
+| Pin | Layer | x (um) | y (um) | Edge |
+|---|---|---|---|---|
+| in | Metal4 | 69.85 to 70.35 | 39.04 to 64.00 | top |
+| out | Metal4 | 280.02 to 280.52 | 63.70 to 64.00 | top |
+| en | Metal4 | 22.97 to 23.47 | 33.70 to 64.00 | top |
+| vdd | Metal2 | 57.62 to 59.62 | 49.01 to 64.00 | top |
+| vss | Metal2 | 55.60 to 60.62 | 0.00 to 2.00 | bottom |
+
+Metal1 to Metal5 are obstructed over nearly the whole macro and TopMetal1 over the Miller capacitors at the right end (x 281.7 to 330.9 um). TopMetal2 is free to route over the macro. The out pin drives the converter's sampling capacitor, so keep its route short and away from the converter's clocks.
 
 ## Operating conditions
 
@@ -47,79 +59,80 @@ The cell tolrailbuffer (spice/tolrailbuffer.spice) is the op amp rropamp (inp, i
 | Load capacitance | | | 10 | pF |
 | Source resistance | | 1 | | kohm |
 
-With en high the buffer starts by itself within 20 us of the supply reaching 90% of its value, for supply ramps from 1 us to 100 us. There is no offset trim, so each part keeps the random offset that mismatch gives it (1.45 mV sigma at 0.2 V and 1.89 mV at VDD - 0.2 V at tt, extracted, 100 samples, run 2026-12-25-sigma).
+With en high the buffer starts by itself within 20 us of the supply reaching 90% of its value, for supply ramps from 1 us to 100 us. There is no offset trim, so each part keeps the random offset that mismatch gives it (1.45 mV sigma at 0.2 V and 1.89 mV at VDD - 0.2 V at tt, 100 samples, run 2026-12-25-sigma, with the core extracted and bias from its schematic).
 
 ## Power-down
 
-With en low every branch is off and out is released, so a second driver can hold the ADC input while the buffer sleeps. bias turns en into enb and enp through two inverters, and every clamp and header takes its gate from one of them, so all release at the first inverter's threshold, also on a slow en edge. When en rises the reference starts again, helped by its start-up branch, and the buffer is back within 1 mV of its input within a few microseconds. Drive en to a rail. The figures below were taken with en at 0 V or VDD through 1 kohm, and an en held between the rails draws current in the inverters. The power-down figures come from `make power-down` (run 2026-12-25-power-down) on the extracted core with the bias schematic. The threshold comes from the bias schematic (runs/2026-12-25-power-down/bias.md).
+With en low every branch is off and out is released, so a second driver can hold the ADC input while the buffer sleeps. bias turns en into enb and enp through two inverters, and every clamp and header takes its gate from one of them, so all release at the first inverter's threshold, also on a slow en edge. When en rises the reference starts again, helped by its start-up branch, and the buffer is back within 1 mV of its input within a few microseconds. Drive en to a rail. The figures below were taken with en at 0 V or VDD through 1 kohm, and an en held between the rails draws current in the inverters. The power-down figures come from `make views` (run 2026-12-25-macro-views) on the extracted macro. The threshold comes from the bias schematic (runs/2026-12-25-power-down/bias.md).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Supply current with en low, worst of in and out each at 0.1 V and VDD - 0.1 V | <= 1 | 0.021 | 0.0018 | 0.294 | uA |
+| Supply current with en low, worst of in and out each at 0.1 V and VDD - 0.1 V | <= 1 | 0.021 | 0.0018 | 0.293 | uA |
 | Current into the released out pin, out held at 0.1 V or VDD - 0.1 V | <= 1000 | 7.8 | 0.37 | 151 | nA |
-| Wake time, en crossing VDD/2 to out within 1 mV of in, the reference within 2% and the start-up branch off | <= 10 | 1.30 | 2.59 | 1.08 | us |
+| Wake time, en crossing VDD/2 to out within 1 mV of in, the reference within 2% and the start-up branch off | <= 10 | 1.68 | 3.25 | 1.12 | us |
 | en threshold (first inverter) | | 0.59 | 0.55 | 0.66 | V |
 
-The wake time is the worst of eight cases: en rising after a 100 us sleep, after a 200 ns sleep, along a 10 us ramp, and after a supply ramp with en held low, each with the input at 0.3 V and at VDD - 0.3 V. The out pin leaks most at ff_hot with out held at VDD - 0.1 V, where the output NMOS leaks about 105 nA and the NMOS input device on inn draws gate current, as it does with en high (run 2026-12-25-classab-clamps, schematic). With en high the clamps pass under 0.1 nA into gp and gn at ff_hot, and every characteristic below is taken with en tied to vdd.
+The wake time is the worst of eight cases: en rising after a 100 us sleep, after a 200 ns sleep, along a 10 us ramp, and after a supply ramp with en held low, each with the input at 0.3 V and at VDD - 0.3 V. With bias drawn and its lines run across the macro, the wake takes 0.4 to 0.7 us longer at tt and ss_cold than it did with the bias schematic and the core's joining loads (1.30 and 2.59 us, run 2026-12-25-power-down). The out pin leaks most at ff_hot with out held at VDD - 0.1 V, where the output NMOS leaks about 105 nA and the NMOS input device on inn draws gate current, as it does with en high (run 2026-12-25-classab-clamps, schematic). With en high the clamps pass under 0.1 nA into gp and gn at ff_hot, and every characteristic below is taken with en tied to vdd.
 
 ## Corners and views
 
 Every figure below is the worst over the input range and over the bench's conditions at its corner. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, worst-case resistors and capacitors, 1.14 V, 0 C) and ff_hot (fast devices, best-case passives, 1.32 V, 70 C). The offset shift is also taken at 1.14 V and 1.32 V and at 0 C and 70 C at each corner, and the THD at 1.14 V.
 
-Three views are given. The schematic view simulates all four cells from their schematics. The extracted view simulates inpairs, summing and classab extracted from their drawn layouts, bias from its schematic, and the wires that join the blocks from the core's extraction. The model view replaces the whole amplifier with the Verilog-A model (model/tolrailbuffer.va), fitted at the same corner and condition from the block benches on the extracted blocks. The model has no noise, no mismatch, no supply current, no start-up and no wake dynamics, so those rows are given on transistors only.
+Three views are given. The schematic view simulates all four cells from their schematics, which carry no wire loads now that every cell is drawn. The extracted view simulates bias, inpairs, summing and classab extracted from the drawn macro, and the wires that join them with the loads read from the macro's own extraction (run 2026-12-25-macro). The model view replaces the whole amplifier with the Verilog-A model (model/tolrailbuffer.va), fitted at the same corner and condition from the block benches on the extracted blocks. The model has no noise, no mismatch, no supply current, no start-up and no wake dynamics, so those rows are given on transistors only.
 
 ## Characteristics
 
-Figures from `make views` (run 2026-12-25-power-down-views, commit 7b2f5c1), with en tied to vdd, except where a row names another run. S is the schematic view, E the extracted view and M the model view. A row without an M line is one that the model does not cover.
+Figures from `make views` (run 2026-12-25-macro-views), with en tied to vdd, except where a row names another run. S is the schematic view, E the extracted view and M the model view. A row without an M line is one that the model does not cover.
 
 | Characteristic | Limit | View | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | Open-loop DC gain, out at VDD/2 | >= 70 | S | 80.7 | 79.9 | 77.1 | dB |
 | | | E | 80.7 | 79.9 | 77.1 | dB |
 | | | M | 79.2 | 77.6 | 76.5 | dB |
-| Follower phase margin, least over the input range | >= 55 | S | 70.4 | 74.3 | 63.8 | deg |
-| | | E | 68.8 | 72.9 | 62.4 | deg |
-| | | M | 77.9 | 80.3 | 71.2 | deg |
-| Follower unity-gain frequency, lowest over the input range | >= 3 | S | 3.81 | 3.74 | 4.71 | MHz |
-| | | E | 3.67 | 3.70 | 4.63 | MHz |
-| | | M | 3.68 | 3.75 | 4.64 | MHz |
-| Follower unity-gain frequency at 70 C (ss_cold column: ss, 1.14 V, 70 C) | >= 3 | S | 3.82 | 3.19 | 4.71 | MHz |
-| | | E | 3.74 | 3.14 | 4.63 | MHz |
+| Follower phase margin, least over the input range | >= 55 | S | 66.5 | 68.9 | 62.0 | deg |
+| | | E | 64.9 | 67.6 | 60.4 | deg |
+| | | M | 73.7 | 74.8 | 69.6 | deg |
+| Follower unity-gain frequency, lowest over the input range | >= 3 | S | 3.74 | 3.63 | 4.62 | MHz |
+| | | E | 3.61 | 3.59 | 4.54 | MHz |
+| | | M | 3.62 | 3.65 | 4.55 | MHz |
+| Follower unity-gain frequency at 70 C (ss_cold column: ss, 1.14 V, 70 C) | >= 3 | S | 3.75 | 3.13 | 4.62 | MHz |
+| | | E | 3.67 | 3.08 | 4.54 | MHz |
 | Systematic offset shift, input 0.1 V to VDD - 0.1 V, worst of 1.14 V and 1.32 V, 0 C and 70 C | <= 3 | S | 0.201 | 0.204 | 0.215 | mV |
 | | | E | 0.201 | 0.204 | 0.215 | mV |
 | | | M | 0.200 | 0.200 | 0.225 | mV |
-| Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 | S | 1.35 | 1.68 | 1.14 | mV |
-| | | E | 1.07 | 1.37 | 0.90 | mV |
-| Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 | S | 1.90 | 1.96 | 1.70 | mV |
-| | | E | 1.47 | 1.49 | 1.35 | mV |
+| Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 | S | 1.31 | 1.60 | 1.13 | mV |
+| | | E | 1.17 | 1.43 | 1.02 | mV |
+| Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 | S | 1.98 | 2.03 | 1.79 | mV |
+| | | E | 1.58 | 1.62 | 1.43 | mV |
 | THD, 0.8 Vpp at 10 kHz on VDD/2, VDD = 1.14 V | <= -56 | S | -70.6 | -66.4 | -73.6 | dB |
-| | | E | -70.6 | -66.3 | -73.6 | dB |
+| | | E | -70.6 | -66.4 | -73.6 | dB |
 | | | M | -69.7 | -66.3 | -72.5 | dB |
 | Quiescent supply current (limit at tt only) | <= 250 | S, E | 182 | 125 | 275 | uA |
-| Tracking error on a 100 us ramp from 0.1 V to VDD - 0.1 V | <= 10 | S | 0.60 | 0.60 | 0.53 | mV |
-| | | E | 0.62 | 0.61 | 0.54 | mV |
+| Tracking error on a 100 us ramp from 0.1 V to VDD - 0.1 V | <= 10 | S | 0.62 | 0.61 | 0.54 | mV |
+| | | E | 0.64 | 0.61 | 0.55 | mV |
 | | | M | 1.03 | 0.65 | 3.58 | mV |
-| 10 mV step overshoot, both polarities, at 0.2 V, VDD/2 and VDD - 0.2 V | <= 20 | S | 1.6 | 0.003 | 4.9 | % |
-| | | E | 2.2 | 0.003 | 5.7 | % |
-| | | M | 2.3 | 0.03 | 0.11 | % |
-| Start-up time, 1 us and 100 us ramps and a forced zero-current state | <= 20 | S, E | 3.3 | 4.2 | 2.1 | us |
-| Model UGF error against the transistors, worst of 0.1 V, VDD/2, VDD - 0.1 V | <= 15 | S | 1.8 | 1.8 | 3.9 | % |
-| | | E | 2.1 | 1.7 | 4.5 | % |
-| Slew rate, slower edge of a full-range step (stretch) | >= 5 | S | 5.36 | 3.28 | 9.33 | V/us |
-| | | E | 5.36 | 3.26 | 9.21 | V/us |
-| | | M | 4.32 | 2.27 | 7.64 | V/us |
+| 10 mV step overshoot, both polarities, at 0.2 V, VDD/2 and VDD - 0.2 V | <= 20 | S | 2.5 | 0.6 | 4.9 | % |
+| | | E | 3.3 | 1.6 | 5.9 | % |
+| | | M | 3.3 | 0.9 | 0.6 | % |
+| Start-up time, 1 us and 100 us ramps and a forced zero-current state | <= 20 | S | 3.3 | 4.2 | 2.1 | us |
+| | | E | 3.2 | 4.2 | 2.0 | us |
+| Model UGF error against the transistors, worst of 0.1 V, VDD/2, VDD - 0.1 V | <= 15 | S | 1.4 | 2.2 | 2.2 | % |
+| | | E | 1.8 | 1.7 | 2.6 | % |
+| Slew rate, slower edge of a full-range step (stretch) | >= 5 | S | 5.56 | 3.36 | 9.47 | V/us |
+| | | E | 5.56 | 3.36 | 9.33 | V/us |
+| | | M | 4.35 | 2.31 | 7.72 | V/us |
 | Open-loop DC gain (stretch) | >= 80 | E | 80.7 | 79.9 | 77.1 | dB |
 | Input-referred noise at 1 kHz, from .noise (reported) | | S, E | 193 | 193 | 198 | nV/rtHz |
 
-The power-down rows are in their own section above. In this run they read as there: supply current with en low 0.020, 0.0018 and 0.296 uA on the schematic, out pin current 7.9, 0.44 and 151 nA, wake 1.25, 2.46 and 1.06 us.
+The power-down rows are in their own section above. On the schematic they read 0.020, 0.0018 and 0.296 uA of supply current with en low, 7.9, 0.44 and 151 nA into the out pin and 1.14, 2.36 and 1.03 us of wake time.
 
-The schematic and extracted views agree within 1.6 deg of phase margin and 0.14 MHz of UGF. The offset sigma differs between the views by the spread of a 30-sample estimate (about 13% for one sigma), not by the drawing: the kit scales each mismatch draw by 1/sqrt(m W L) of the device as instantiated, so an extracted device split into fingers keeps the sigma of the whole device. At 100 samples the views give 1.29 and 1.79 mV on the schematic and 1.45 and 1.89 mV extracted at tt (run 2026-12-25-sigma). The model's UGF error row compares the model with the transistors of its own view, so in the S line the model is fitted from the schematic blocks. The model reads the phase margin 8 to 9 deg high, because its first stage has one mirror pole and one fold pole where the transistors have more, so it also shows less overshoot. Its slew rate is 17 to 30% low, and its ramp tracking error is up to 3.6 mV where the transistors give 0.6 mV, because a transient keeps the small-signal values of its starting level. Use the model for the unity-gain frequency, the offset against input, the DC gain and the distortion, where it follows the transistors, and not for the phase margin, overshoot, slew or ramp tracking.
+The schematic and extracted views agree within 1.6 deg of phase margin and 0.13 MHz of UGF. The offset sigma differs between the views by the spread of a 30-sample estimate (about 13% for one sigma), not by the drawing: the kit scales each mismatch draw by 1/sqrt(m W L) of the device as instantiated, so an extracted device split into fingers keeps the sigma of the whole device. At 100 samples the views gave 1.29 and 1.79 mV on the schematic and 1.45 and 1.89 mV extracted at tt (run 2026-12-25-sigma, before bias was drawn, with bias from its schematic in both). The model's UGF error row compares the model with the transistors of its own view, so in the S line the model is fitted from the schematic blocks. The model reads the phase margin 7 to 9 deg high, because its first stage has one mirror pole and one fold pole where the transistors have more, so it also shows less overshoot. Its slew rate is 17 to 31% low, and its ramp tracking error is up to 3.6 mV where the transistors give 0.6 mV, because a transient keeps the small-signal values of its starting level. Use the model for the unity-gain frequency, the offset against input, the DC gain and the distortion, where it follows the transistors, and not for the phase margin, overshoot, slew or ramp tracking.
 
-At the range ends the loop gain falls to 54.6 dB at 0.1 V and 64.5 dB at VDD - 0.1 V at tt, and to 47.5 and 53.5 dB at ff_hot (extracted, run 2026-12-25-power-down-views), because the output device nearest the rail runs in triode. The offset shift still stays under 0.22 mV.
+At the range ends the loop gain falls to 54.6 dB at 0.1 V and 64.5 dB at VDD - 0.1 V at tt, and to 47.5 and 53.5 dB at ff_hot (extracted, run 2026-12-25-macro-plots), because the output device nearest the rail runs in triode. The offset shift still stays under 0.22 mV.
 
 ## Curves
 
-The curves are generated by doc/plots.py (`make plots`) from the extracted view (run 2026-12-25-datasheet-plots).
+The curves are generated by doc/plots.py (`make plots`) from the extracted view (run 2026-12-25-macro-plots).
 
 ![Follower error against input at the three corners](follower_error.png)
 
@@ -224,7 +237,7 @@ The curves are generated by doc/adc_plots.py (`make adc-driver`) from the same r
 
 ## Model
 
-model/tolrailbuffer.va is a Verilog-A model compiled by OpenVAF (`make model`). It is continuous-time and uses only smooth functions. Its input stage is the sum of the two pairs' transconductances, each with its own logistic turn-off in the common mode, limited to the sum of the tail currents by tanh, with the systematic offset as a polynomial in the common mode. A share of the signal current passes a mirror pole and all of it a fold-node pole into the first-stage node (gp and gn lumped). The node has its resistance and capacitance, a Miller path of Cc in series with the nulling resistance leads from the output, and an output transconductor with its output resistance drives the pin, limited smoothly towards the rails. Small-signal values that depend on the level act only on a node's departure from a slow copy of itself (time constant tslow, 1000 s by default), so a transient keeps the values of the level it starts at. The view runs its step and slew benches with tslow = 1 us, so that each step sees its own level. The model takes en as a smooth gate, a logistic of 20 mV width centred on VDD/2, that scales the input stage's current and both output currents, so with en low out is released (the sleep bench on the model reads at most 0.37 nA into out, run 2026-12-25-power-down-views). Wake dynamics are not modelled: the model is back at full gain as soon as en crosses VDD/2, where the transistors need the reference to restart.
+model/tolrailbuffer.va is a Verilog-A model compiled by OpenVAF (`make model`). It is continuous-time and uses only smooth functions. Its input stage is the sum of the two pairs' transconductances, each with its own logistic turn-off in the common mode, limited to the sum of the tail currents by tanh, with the systematic offset as a polynomial in the common mode. A share of the signal current passes a mirror pole and all of it a fold-node pole into the first-stage node (gp and gn lumped). The node has its resistance and capacitance, a Miller path of Cc in series with the nulling resistance leads from the output, and an output transconductor with its output resistance drives the pin, limited smoothly towards the rails. Small-signal values that depend on the level act only on a node's departure from a slow copy of itself (time constant tslow, 1000 s by default), so a transient keeps the values of the level it starts at. The view runs its step and slew benches with tslow = 1 us, so that each step sees its own level. The model takes en as a smooth gate, a logistic of 20 mV width centred on VDD/2, that scales the input stage's current and both output currents, so with en low out is released (the sleep bench on the model reads at most 0.37 nA into out, run 2026-12-25-macro-views). Wake dynamics are not modelled: the model is back at full gain as soon as en crosses VDD/2, where the transistors need the reference to restart.
 
 model/fit.py takes every parameter at the corner and condition of the run, from the block benches on the extracted blocks and from the Miller capacitors and nulling resistors in the netlist. It never reads the row benches. model/view.py runs any bench deck on the fitted model (records/tolrailbuffer-model.toml). The long records on the model are in run 2026-12-25-model-records: the follower error on a 0.1 mV grid shows a shift of 0.14 to 0.23 mV and no step between grid points larger than 0.22 uV, and a 64-period spectrum at 1 kHz gives -77.1, -75.2 and -74.7 dB THD at tt, ss_cold and ff_hot.
 ## Changes from the original design
@@ -239,8 +252,8 @@ The architecture follows the low-voltage complementary folded cascode of *ECE 44
 | Cascode gates from replica stacks (a cascode finger over a triode chain of the fingers it stacks on) in place of plain diodes | Plain long-L diodes let vbnc rise while the thresholds fell at ff, 70 C, and the DC gain fell to 60 dB |
 | Pairs in weak to moderate inversion on tails of 7.6 and 12.3 uA, PMOS tail larger | At 1.14 V, ss and 0 C the two pairs must still overlap, and the PMOS pair alone sets the UGF at the low end of the range |
 | Floating class-AB pair with its bulks on its own sources in separate wells | A bulk on vdd raised the stack's threshold by about 70 mV at ss_cold and put its current sink in triode |
-| Two 22.5 um cap_cmim plates a side (1.55 pF) with 9.4 kohm rppd nulling resistors | The phase margin at ff_hot needs about 1.5 pF a side, beyond the 30 um square that the kit's generator draws, and the mirror pole of the large sinks needs the nulling zero in the left half-plane |
-| Slew rate 3.3 to 9.2 V/us over the corners, where the original reports 61 V/us (Low-to-High Step Response) | The original drives its load from about 60 uA of output current. Here the Miller capacitors that the phase margin at ff_hot needs are charged by 7 to 12 uA tails, and more tail current costs phase margin (run 2026-12-25-slew) |
+| Two 22.5 um cap_cmim plates a side (1.55 pF) with 7.3 kohm rppd nulling resistors | The phase margin at ff_hot needs about 1.5 pF a side, beyond the 30 um square that the kit's generator draws, and the mirror pole of the large sinks needs the nulling zero in the left half-plane. At 9.4 kohm the zero sat on the loop's crossing and small steps dipped back after their first rise, taking 195 ns to settle to 0.01% at VDD/2 against 166 ns now (runs 2026-12-25-settling and 2026-12-25-adc-driver) |
+| Slew rate 3.4 to 9.3 V/us over the corners, where the original reports 61 V/us (Low-to-High Step Response) | The original drives its load from about 60 uA of output current. Here the Miller capacitors that the phase margin at ff_hot needs are charged by 7 to 12 uA tails, and more tail current costs phase margin (run 2026-12-25-slew) |
 | Power-down paths end at a long off PMOS where an NMOS would be the only off device (MH1 under the reference's wide NMOS, MH2 over the start-up pull-up), and the p-stack sink gets a second NMOS in series | An off NMOS leaks about a hundred times more than an off long PMOS in this kit (25 nA against 0.18 nA for 4 um at L 2 um, ff, 70 C, from the kit's models), so the reference's 64 um NMOS under its clamp leaked 0.30 uA alone (run 2026-12-25-power-down) |
 
 ## What is not met
@@ -249,11 +262,10 @@ Every binding row of the specification is met in the extracted view at every cor
 
 | Item | Figure | Target | Why |
 |---|---|---|---|
-| Slew rate (stretch) | 3.26 V/us at ss_cold | 5 V/us | the top of the rising edge runs on the NMOS tail alone; three attempts in run 2026-12-25-slew |
-| Open-loop DC gain (stretch) | 79.9 dB at ss_cold, 77.2 dB at ff_hot | 80 dB | the low NMOS intrinsic gain sets the first stage's output resistance |
+| Slew rate (stretch) | 3.36 V/us at ss_cold | 5 V/us | the top of the rising edge runs on the NMOS tail alone; three attempts in run 2026-12-25-slew |
+| Open-loop DC gain (stretch) | 79.9 dB at ss_cold, 77.1 dB at ff_hot | 80 dB | the low NMOS intrinsic gain sets the first stage's output resistance |
 | Quiescent current at every corner (the project's own stretch row) | 275 uA at ff_hot | 250 uA | the output rest current spreads 0.64 to 1.60 of tt; three attempts in run 2026-12-25-corners |
 | Loop gain at the range ends (the plan's aim) | 47.5 dB at ff_hot | 66 dB | the output device nearest the rail is in triode; three attempts in run 2026-12-25-corners |
-| Core's own offset row (signoff/core.toml) | 0.22 mV, judged by hand | 1 mV | signoff judges a row of kind analog only once every cell of its bench is drawn, and bias is still a schematic, so the row stands in signoff/pending |
 | Out pin leakage with en low (the plan's aim) | 151 nA at ff_hot | 0.1 uA | the output NMOS keeps its 0.8 um length for gain and leaks about 105 nA at ff_hot; the limit of 1 uA is met |
 
-The quiescent current row of the specification holds at tt, the only corner where the specification states it.
+The quiescent current row of the specification holds at tt, the only corner where the specification states it. A 10 mV step at 0.2 V takes 318 ns to settle to 0.01% at tt, where the NMOS tail in triode moves the bias lines, and the full-range rise takes 538 ns (section Driving a SAR ADC).
