@@ -272,11 +272,12 @@ Plan for layout and model
      - layout/core.tcl assembles the cells into core with its wires;
        core.toml checks core; the joining capacitance from its extraction
        stays in rropamp.spice.
-     - drc and lvs of signoff/core.toml; rropamp.spice's joining loads
-       (run 2026-12-25-core-wiring)
+     - drc and lvs of signoff/core.toml, now of signoff/macro.toml;
+       rropamp.spice's joining loads (runs 2026-12-25-core-wiring and
+       2026-12-25-macro)
      - fixed: core passes DRC and LVS, every locked row but model_ugf is
        met with the extracted blocks and the joining loads (run
-       2026-12-25-extracted)
+       2026-12-25-extracted); the macro's own wires now give the loads
    * - L2
      - The slew bench read xmabp's current, which extraction renumbers.
      - medium
@@ -308,8 +309,10 @@ Plan for layout and model
      - A layout fault in kind models is caught by nothing.
      - medium
      - The layout fault sits in core.toml, aimed at lvs.
-     - faults check of signoff/core.toml (pair_drain_on_other_line)
-     - fixed: the fault fails lvs of core (run 2026-12-25-extracted)
+     - faults check of signoff/core.toml, now of signoff/macro.toml
+       (pair_drain_on_other_line)
+     - fixed: the fault fails lvs of core (runs 2026-12-25-extracted and
+       2026-12-25-ci-macro)
 
 Built buffer, power-down and the whole buffer drawn
 ---------------------------------------------------

@@ -192,7 +192,7 @@ Where two devices of a bias row share a ring side and differ in width, their rin
 
 ## A Tcl error in the layout script left make running
 
-Magic exits with status 0 after a Tcl error in its script, so a mistake in a drawing proc left a partial GDS and a passing make. layout/build.tcl catches an error in each cell's drawing proc and exits 1, as layout/block.tcl does. Run 2026-12-25-bias-layout (layout-fail-control.txt).
+Magic exits with status 0 after a Tcl error in its script, so a mistake in a drawing proc left a partial GDS and a passing make. layout/build.tcl catches an error in each cell's drawing proc and exits 1. Run 2026-12-25-bias-layout (layout-fail-control.txt).
 
 ## Wire loads refused by LVS
 
