@@ -72,7 +72,7 @@ CI runs `bash .ci/run`, which installs what the checks use and calls `make test`
 
 ## Sign-off
 
-The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the four leaf cells extracted from their layouts, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited) and to the project's own power-down rows (iq_pd, out_leak and wake, every corner), runs the model bench and plants the start-up faults, the half-Miller fault (once aimed at pm, once at stability) and the two power-down faults (startup_not_held_off aimed at iq_pd, nb1_clamp_on_enp aimed at wake). The faults in bias patch layout/bias.tcl and xschem/bias.sch alike and rebuild both. signoff/macro.toml checks the whole macro: DRC and LVS of every cell and of both top cells, tolrailbuffer's LEF, the area goal, one row on the drawn macro alone (the follower's offset shift against the plan's 1 mV) and the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdicts are SIGNOFF PASS for both configurations, and signoff/pending is empty (run 2026-12-25-ci-macro). CI takes about 15 minutes on 8 cores.
+The project needs `signoff`, the group's sign-off command. signoff/tolrailbuffer.toml runs the benches at every corner and with mismatch on the four leaf cells extracted from their layouts, holds each figure to the specification's limits (signoff/tolrailbuffer.limits.toml, a locked copy that is never edited) and to the project's own power-down rows (iq_pd, out_leak and wake, every corner), runs the model bench and plants the start-up faults, the half-Miller fault (once aimed at pm, once at stability) and the two power-down faults (startup_not_held_off aimed at iq_pd, nb1_clamp_on_enp aimed at wake). The faults in bias patch layout/bias.tcl and xschem/bias.sch alike and rebuild both. signoff/macro.toml checks the whole macro: DRC and LVS of every cell and of both top cells, tolrailbuffer's LEF, the area goal, one row on the drawn macro alone (the follower's offset shift against the plan's 1 mV) and the layout fault. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The current verdicts are SIGNOFF PASS for both configurations, and signoff/pending is empty (run 2026-12-25-ci-macro). CI takes about 18 minutes on 8 cores.
 
 signoff does not check antennas, so `make test` runs the kit's KLayout antenna deck on the whole buffer's GDS itself (measure/antenna.py, one thread). It fails on any violation, on a report it cannot read and on a missing one.
 
