@@ -10,7 +10,7 @@ rsource cm inp 1k
 * vgp and vgn drive their current into the summing side, so -i(vgp) enters classab
 xbias vdd 0 vdd vbn vbnc vbp vbpc biasenb biasenp bias
 xpairs inp inn vbn vbp nd1 nd2 pd1 pd2 vdd 0 inpairs
-xsum nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb sumgp sumgn vdd 0 summing
+xsum nd1 nd2 nd1 nd2 pd1 pd2 pd1 pd2 vbp vbpc vbnc lt lb sumgp sumgn vdd 0 summing
 vgp gp sumgp dc 0 ac 0
 vgn gn sumgn dc 0 ac 0
 * enable phases held at their running levels, so the stage's clamps stay off

@@ -14,7 +14,7 @@ vnd1 nd1 pairnd1 0
 vnd2 nd2 pairnd2 0
 vpd1 pairpd1 pd1 0
 vpd2 pairpd2 pd2 0
-xsum nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn vdd 0 summing
+xsum nd1 nd2 nd1 nd2 pd1 pd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn vdd 0 summing
 xab lt lb gp gn out vbn vbp enb enp vdd 0 classab
 
 * the DC loop closes through lfb and cfb grounds inn for AC, so out rests at the common mode

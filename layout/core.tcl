@@ -3,9 +3,12 @@
 # ports of each block that rise to the channel, as in the schematics
 set block_ports {
     inpairs {inp inn vbn vbp nd1 nd2 pd1 pd2}
-    summing {nd1 nd2 pd1 pd2 vbp vbpc vbnc lt lb gp gn}
+    summing {nd1 nd2 nc1 nc2 pd1 pd2 pc1 pc2 vbp vbpc vbnc lt lb gp gn}
     classab {lt lb gp gn out vbn vbp enb enp}
 }
+
+# the cascodes' sources, which summing keeps apart, join the fold nodes on their channel rows
+set strapped {nc1 nd1 nc2 nd2 pc1 pd1 pc2 pd2}
 
 # channel rows above the blocks, each holding nets whose spans do not overlap
 set rows {{nd1 lt} {nd2 lb} {pd1 gp} {pd2 gn} {vbn} {vbp}}
@@ -13,6 +16,13 @@ set core_ports {inp inn vbn vbp vbnc vbpc out enb enp}
 set track_width 0.5
 set track_pitch 1.5
 set channel_gap 2.0
+
+# net of the core that a block port lies on
+proc port_net {port} {
+    global strapped
+    if {[dict exists $strapped $port]} {return [dict get $strapped $port]}
+    return $port
+}
 
 # x of a block port's Metal4 riser in core coordinates
 proc port_x {inst net} {
@@ -56,11 +66,13 @@ proc draw_core {} {
         foreach net $row {
             set xs {}
             foreach block {inpairs summing classab} {
-                if {[lsearch [dict get $block_ports $block] $net] < 0} continue
-                set riser [port_x $inst($block) $net]
-                rect m4 [expr {$riser - $track_width/2}] $height($block) [expr {$riser + $track_width/2}] [expr {$row_y + 0.2}]
-                via via4 $riser $row_y
-                lappend xs $riser
+                foreach port [dict get $block_ports $block] {
+                    if {[port_net $port] ne $net} continue
+                    set riser [port_x $inst($block) $port]
+                    rect m4 [expr {$riser - $track_width/2}] $height($block) [expr {$riser + $track_width/2}] [expr {$row_y + 0.2}]
+                    via via4 $riser $row_y
+                    lappend xs $riser
+                }
             }
             set xs [lsort -real $xs]
             rect m5 [expr {[lindex $xs 0] - 0.2}] [expr {$row_y - $track_width/2}] [expr {[lindex $xs end] + 0.2}] [expr {$row_y + $track_width/2}]

@@ -96,13 +96,6 @@ proc summing_dummy_ties {columns y toward} {
     rect m1 [expr {$last - 0.3}] $back [expr {$last + 0.15}] $reach
 }
 
-# run a 0.2 um metal2 line at x from y1 to y2 with a via2 at each end
-proc summing_drop {x y1 y2} {
-    via via2 $x $y1
-    via via2 $x $y2
-    rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-}
-
 # run a 0.28 um metal1 link at x between two guard rings or a ring and a rail
 proc summing_ring_link {x y1 y2} {
     rect m1 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
@@ -167,6 +160,10 @@ proc draw_summing {} {
     set x_nd2 5.0
     set x_pd1 7.0
     set x_pd2 9.0
+    set x_nc1 11.0
+    set x_pc1 13.0
+    set x_nc2 [expr {$width - 11}]
+    set x_pc2 [expr {$width - 13}]
     set x_lt [expr {$width - 9}]
     set x_lb [expr {$width - 7}]
     set x_gp [expr {$width - 5}]
@@ -198,47 +195,33 @@ proc draw_summing {} {
     rect m3 $x_nd1 [expr {$y_nd1 - 0.15}] [lindex $drains_nd1 0] [expr {$y_nd1 + 0.15}]
     rect m3 $x_nd2 [expr {$y_nd2 - 0.15}] [lindex $drains_nd2 0] [expr {$y_nd2 + 0.15}]
 
-    # strap the PMOS cascodes, sources to the fold nodes and drains to lt and gp
+    # strap the PMOS cascodes, sources to nc1 and nc2 and drains to lt and gp
     set y_source [expr {$top(mpc1) - $bar - $track}]
     set y_gp [expr {$bottom(mpc1) + $bar + $track}]
     set y_lt [expr {$y_gp + $track}]
-    strap [summing_pick $columns(mpc1) 1 end 2] $y_source
-    strap [summing_pick $columns(mpc2) 1 end 2] $y_source
+    strap [concat $x_nc1 [summing_pick $columns(mpc1) 1 end 2]] $y_source
+    strap [concat [summing_pick $columns(mpc2) 1 end 2] $x_nc2] $y_source
     strap [concat [summing_pick $columns(mpc1) 0 end 2] $x_lt] $y_lt
     strap [concat [summing_pick $columns(mpc2) 0 end 2] $x_gp] $y_gp
 
-    # strap the NMOS cascodes, sources to the sinks and drains to lb and gn
+    # strap the NMOS cascodes, sources to pc1 and pc2 and drains to lb and gn
     set y_pd [expr {$bottom(mnc1) + $bar + $track}]
     set y_lb [expr {$top(mnc1) - $bar - $track}]
     set y_gn [expr {$y_lb - $track}]
-    strap [summing_pick $columns(mnc1) 1 end 2] $y_pd
-    strap [summing_pick $columns(mnc2) 1 end 2] $y_pd
+    strap [concat $x_pc1 [summing_pick $columns(mnc1) 1 end 2]] $y_pd
+    strap [concat [summing_pick $columns(mnc2) 1 end 2] $x_pc2] $y_pd
     strap [concat [summing_pick $columns(mnc1) 0 end 2] $x_lb] $y_lb
     strap [concat [summing_pick $columns(mnc2) 0 end 2] $x_gn] $y_gn
 
-    # pick the spots of the vertical links, mirrored between the twins
-    set spots_nd [summing_spots [summing_gaps $columns(mpc1)] {3 11 19} [concat $columns(mps) $x_vbp $x_vbnc] 0.61]
-    set spots_pd [summing_spots [summing_gaps $columns(mnc1)] {4 14} $columns(mns) 0.61]
-    set spots_lb [summing_spots [summing_gaps $columns(mnc1)] {11 17} [concat $columns(mns) $spots_pd]]
+    # pick the spots where lb drops to the sink gates
+    set spots_lb [summing_spots [summing_gaps $columns(mnc1)] {11 17} $columns(mns)]
 
-    # join the mps drains to the cascode sources
-    foreach x $spots_nd mirror [summing_mirror $spots_nd $width] {
-        summing_drop $x $y_nd1 $y_source
-        summing_drop $mirror $y_nd2 $y_source
-    }
-
-    # strap the sink drains to pd1 and pd2, reaching the ports and the links
+    # strap the sink drains to pd1 and pd2
     set y_pd1 [expr {$top(mns) - $bar - $track}]
     set y_pd2 [expr {$y_pd1 - $track}]
     lassign [summing_abba [summing_pick $columns(mns) 2 end-2 2]] drains_pd1 drains_pd2
-    strap [lsort -real [concat $x_pd1 $drains_pd1 $spots_pd]] $y_pd1
-    strap [lsort -real [concat $x_pd2 $drains_pd2 [summing_mirror $spots_pd $width]]] $y_pd2
-
-    # join the cascode sources to the sink drains
-    foreach x $spots_pd mirror [summing_mirror $spots_pd $width] {
-        summing_drop $x $y_pd $y_pd1
-        summing_drop $mirror $y_pd $y_pd2
-    }
+    strap [concat $x_pd1 $drains_pd1] $y_pd1
+    strap [concat $x_pd2 $drains_pd2] $y_pd2
 
     # feed lb from the mnc1 drains down to the sink gates
     foreach x $spots_lb {
@@ -284,6 +267,7 @@ proc draw_summing {} {
 
     # run every signal port up to the top edge on metal4
     foreach {name x y} [list nd1 $x_nd1 $y_nd1 nd2 $x_nd2 $y_nd2 pd1 $x_pd1 $y_pd1 pd2 $x_pd2 $y_pd2 \
+            nc1 $x_nc1 $y_source nc2 $x_nc2 $y_source pc1 $x_pc1 $y_pd pc2 $x_pc2 $y_pd \
             vbp $x_vbp [expr {$bottom(mps) + $bar}] vbpc $x_vbpc $y_vbpc vbnc $x_vbnc $y_vbnc \
             lt $x_lt $y_lt lb $x_lb $y_lb gp $x_gp $y_gp gn $x_gn $y_gn] {
         summing_port_wire $x $y $height
