@@ -42,27 +42,28 @@ def low_frequency_gain_db(loopgain):
 
 
 def main(argv):
-    if len(argv) != 1:
-        raise MeasureError("usage: python3 -m measure.loopgain LOOP_FILE (wrdata of re(T), im(T), input level)")
-    frequency, (real, imaginary, level) = read_wrdata(argv[0], 3)
-    levels = list(dict.fromkeys(level))
-    if len(levels) < 2:
-        raise MeasureError(f"{argv[0]}: holds {len(levels)} input level, expected a grid")
-    gains = []
+    if not argv:
+        raise MeasureError("usage: python3 -m measure.loopgain LOOP_FILE ... (wrdata of re(T), im(T), input level)")
+    for path in argv:
+        frequency, (real, imaginary, level) = read_wrdata(path, 3)
+        levels = list(dict.fromkeys(level))
+        if len(levels) < 2:
+            raise MeasureError(f"{path}: holds {len(levels)} input level, expected a grid")
+        gains = []
 
-    # margins at every level
-    for value in levels:
-        chosen = level == value
-        loopgain = real[chosen] + 1j * imaginary[chosen]
-        ugf, pm = margins(frequency[chosen], loopgain)
-        gains.append(low_frequency_gain_db(loopgain))
-        print(f"input {value:.3f} V: ugf {ugf / 1e6:.3f} MHz, pm {pm:.2f} deg, low-frequency gain {gains[-1]:.1f} dB")
-        report("ugf_mhz", ugf / 1e6)
-        report("pm_deg", pm)
+        # margins at every level
+        for value in levels:
+            chosen = level == value
+            loopgain = real[chosen] + 1j * imaginary[chosen]
+            ugf, pm = margins(frequency[chosen], loopgain)
+            gains.append(low_frequency_gain_db(loopgain))
+            print(f"{path}: input {value:.3f} V: ugf {ugf / 1e6:.3f} MHz, pm {pm:.2f} deg, low-frequency gain {gains[-1]:.1f} dB")
+            report("ugf_mhz", ugf / 1e6)
+            report("pm_deg", pm)
 
-    # gain at the range ends
-    report("loop_gain_low_db", gains[0])
-    report("loop_gain_high_db", gains[-1])
+        # gain at the range ends
+        report("loop_gain_low_db", gains[0])
+        report("loop_gain_high_db", gains[-1])
 
 
 if __name__ == "__main__":

@@ -92,3 +92,20 @@ def test_garbled_file():
 def test_wrong_columns():
     with pytest.raises(MeasureError, match="columns"):
         main([f"{CASES}/short_columns.txt"])
+
+
+@pytest.mark.parametrize("poles", [(20e6, 60e6), (60e6, 20e6)])
+def test_two_files_report_both_phases(tmp_path, capsys, poles):
+    # one file a chopper phase; the weaker phase must show whichever file holds it
+    for name, pole2 in zip(("loop_a.txt", "loop_b.txt"), poles):
+        write_grid(tmp_path / name, {0.1: (1e4, pole2), 0.6: (1e4, 60e6)})
+    main([str(tmp_path / "loop_a.txt"), str(tmp_path / "loop_b.txt")])
+    printed = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("pm_deg")]
+    assert len(printed) == 4
+    assert min(printed) == pytest.approx(exact(1e4, 1e3, 20e6)[1], abs=0.5)
+
+
+def test_second_file_missing(tmp_path):
+    write_grid(tmp_path / "loop_a.txt", {0.1: (1e4, 60e6), 0.6: (1e4, 60e6)})
+    with pytest.raises(MeasureError, match="no such file"):
+        main([str(tmp_path / "loop_a.txt"), str(tmp_path / "loop_b.txt")])
