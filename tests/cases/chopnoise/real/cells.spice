@@ -1,0 +1,5 @@
+* The cells of bench noisecase
+* noiseleaf
+.subckt noiseleaf in d1 vdd vss
+xm1 d1 in vss vss sg13_lv_nmos w=2u l=1u ng=1
+.ends noiseleaf
