@@ -13,7 +13,8 @@ BAND = (0.5, 150.0)
 OUTPUT_BAND = (10.0, 100e6)
 SUM_TOLERANCE = 0.01
 MOS_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-RESISTOR_CELLS = {"rppd", "rhigh", "rsil", "ptap1", "ntap1", "rparasitic"}
+# kit two-terminal devices, judged by either terminal; the MIM capacitors carry a noisy series resistance
+PASSIVE_CELLS = {"rppd", "rhigh", "rsil", "ptap1", "ntap1", "rparasitic", "cap_cmim", "cap_rfcmim"}
 GLOBAL_NETS = {"0", "gnd"}
 NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "w": 2,
                "e": 4, "g": 4, "m": 4, "s": 4, "t": 4, "o": 4, "q": 3, "j": 3, "z": 3, "k": 0, "a": 0}
@@ -315,9 +316,9 @@ def flatten(netlist, cell):
             child = netlist.subcircuits.get(model) if name[0] == "x" else None
             if child is None:
                 if name[0] == "x":
-                    kind = "mos" if model in MOS_CELLS else "resistor" if model in RESISTOR_CELLS else "other"
+                    kind = "mos" if model in MOS_CELLS else "passive" if model in PASSIVE_CELLS else "other"
                 else:
-                    kind = "mos" if name[0] == "m" else "resistor" if name[0] == "r" else "other"
+                    kind = "mos" if name[0] == "m" else "passive" if name[0] == "r" else "other"
                 leaves.append(Leaf(path + (name,), kind, model or name[0], here, card.where))
                 continue
             if len(nodes) != len(child.ports):
@@ -339,7 +340,7 @@ def subcircuit_nets(subcircuit):
 
 
 def classify(leaves, found, cell, fold_nets):
-    """{leaf label: True when inside the choppers} for every MOS and resistor, from the nets its channel touches."""
+    """{leaf label: True when inside the choppers} for every MOS and two-terminal device, from the nets it touches."""
     if not found:
         raise MeasureError(f"the netlist has no instance of {cell}")
     fold = set()
@@ -358,9 +359,9 @@ def classify(leaves, found, cell, fold_nets):
             if len(leaf.nets) < 4:
                 raise MeasureError(f"{leaf.where}: MOS {leaf.label} has {len(leaf.nets)} terminals, expected d g s b")
             sides[leaf.label] = leaf.nets[0] in fold or leaf.nets[2] in fold
-        elif leaf.kind == "resistor":
+        elif leaf.kind == "passive":
             if len(leaf.nets) < 2:
-                raise MeasureError(f"{leaf.where}: resistor {leaf.label} has fewer than two terminals")
+                raise MeasureError(f"{leaf.where}: {leaf.label} has fewer than two terminals")
             sides[leaf.label] = leaf.nets[0] in fold or leaf.nets[1] in fold
     if not any(sides.values()):
         raise MeasureError(f"no device of {cell} has a drain, source or resistor terminal on {', '.join(fold_nets)}")
@@ -547,11 +548,19 @@ def main(argv):
     silent = [label for label in totals if label not in sides]
     if silent:
         leaf = next(leaf for leaf in leaves if leaf.label == silent[0])
-        raise MeasureError(f"{leaf.where}: {silent[0]} ({leaf.cell}) makes noise but is neither a MOS nor a resistor, "
+        raise MeasureError(f"{leaf.where}: {silent[0]} ({leaf.cell}) makes noise but is neither a MOS nor a kit resistor or capacitor, "
                            "so its side of the choppers is unknown")
     unheard = [label for label in sides if label not in totals]
     if unheard:
         raise MeasureError(f"{unheard[0]} is in the netlist but has no onoise_ vector; did the run use this deck?")
+
+    # leave out elements whose noise reaches out at no frequency at all
+    quiet = [label for label, density in totals.items() if np.all(density == 0)]
+    for label in quiet:
+        del totals[label]
+        del sides[label]
+    if quiet:
+        print(f"note: {len(quiet)} element(s) give no output noise at any frequency and are left out: {', '.join(quiet[:4])}")
     error = check_densities(run, totals)
     inside_count = sum(1 for label in totals if sides[label])
     print(f"{inside_count} devices between the choppers, {len(totals) - inside_count} outside; "

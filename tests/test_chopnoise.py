@@ -248,3 +248,15 @@ def test_real_run_figures(capsys):
     grid = band_grid(run.frequency, 10, 100e6)
     output = np.exp(np.interp(np.log(grid), np.log(run.frequency), np.log(run.output**2)))
     assert got["sampled_uv"] == pytest.approx(np.sqrt(band_power(grid, output) * HIGH / 100e3) * 1e6, rel=1e-5)
+
+
+def test_element_silent_everywhere_is_left_out(tmp_path, capsys):
+    # an element decoupled from out gives exact zeros, which leave the figures as without it
+    coarse = np.geomspace(0.5, 100e6, 200)
+    found = make_cases.vectors(coarse, "a", drop=("rsource",))
+    found.append(("onoise_rsource", np.zeros_like(coarse)))
+    make_cases.write_raw(tmp_path / "quiet.raw", coarse, found)
+    printed = figures(capsys, tmp_path / "quiet.raw", DECK, "--chop", CHOP)
+    want = expected("a")
+    rsource = held_power(*next(row[3] for row in make_cases.ELEMENTS if row[0] == "rsource"))
+    assert printed["outside_uv"] == pytest.approx(np.sqrt((want["outside_uv"] * 1e-6) ** 2 - rsource) * 1e6, rel=0.01)
