@@ -1,8 +1,8 @@
-* chopfold_drop: drop across each fold switch at the cascode currents of the continuous buffer
+* chopfold_drop: fold switch drop
 
 .include ../../spice/tolrailbuffer.spice
 
-* continuous buffer as a follower with the specification's source and load
+* run the continuous buffer as a follower with the specification's source and load
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 vsrc src 0 {vdd/2}
@@ -12,8 +12,7 @@ rload out mid 20k
 vmid mid 0 {vdd/2}
 cload out 0 10p
 
-* fold chopper copies held in phase A and in phase B, fold nodes at the buffer's levels,
-* each cascode's current drawn from (or fed into) its cascode node
+* hold one fold chopper in each phase, with each cascode's current on its cascode node
 xheld_a nd1 nd2 nc1a nc2a pd1 pd2 pc1a pc2a high 0 0 high vdd 0 chopfold
 xheld_b nd1 nd2 nc1b nc2b pd1 pd2 pc1b pc2b 0 high high 0 vdd 0 chopfold
 vnd1 nd1 0 1
@@ -49,7 +48,7 @@ foreach case low0p1 low0p2 mid high0p2 high0p1
   alter vsrc dc = $&level
   op
 
-  * copy the buffer's cascode currents and fold node levels onto the test copies
+  * copy the buffer's cascode currents and fold node levels onto the held copies
   let ip1 = abs(@n.xbuffer.xamp.xsum.xmpc1.nsg13_lv_pmos[ids])
   let ip2 = abs(@n.xbuffer.xamp.xsum.xmpc2.nsg13_lv_pmos[ids])
   let in1 = abs(@n.xbuffer.xamp.xsum.xmnc1.nsg13_lv_nmos[ids])
@@ -76,7 +75,7 @@ foreach case low0p1 low0p2 mid high0p2 high0p1
   alter ipc2b dc = $&in2
   op
 
-  * drops: phase A nd1-nc1, nd2-nc2, pd1-pc1, pd2-pc2; phase B crossed
+  * read the drops, phase B crossed
   let drops_p = vector(4)
   let drops_p[0] = v(nd1) - v(nc1a)
   let drops_p[1] = v(nd2) - v(nc2a)

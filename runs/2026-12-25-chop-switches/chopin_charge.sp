@@ -1,22 +1,22 @@
-* chopin_charge: charge and mean current into the in pin with the input chopper clocked
+* chopin_charge: input chopper charge and current
 
-* chop period, phase edge time and input dead time centred on each chop edge
+* set the chop period, phase edges and dead time
 .param period=10u edge=1n dead=10n level=0.6
 
-* supply and the bias lines of the input pairs
+* bias the input pairs
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 xbias vdd 0 vdd vbn vbnc vbp vbpc enb enp bias
 vnd nd 0 {vdd - 0.17}
 vpd pd 0 0.2
 
-* ideal phases: ia and ib break before make, each with its complement
+* drive ideal phases, ia and ib breaking before making
 via ia 0 pulse({vdd} 0 {period/2 - dead/2 - edge/2} {edge} {edge} {period/2 + dead - edge} {period})
 viab iab 0 pulse(0 {vdd} {period/2 - dead/2 - edge/2} {edge} {edge} {period/2 + dead - edge} {period})
 vib ib 0 pulse(0 {vdd} {period/2 + dead/2 - edge/2} {edge} {edge} {period/2 - dead - edge} {period})
 vibb ibb 0 pulse({vdd} 0 {period/2 + dead/2 - edge/2} {edge} {edge} {period/2 - dead - edge} {period})
 
-* clocked chopper: input through the source resistance, inn from the follower's output with its load
+* feed the clocked chopper, inn from a stand-in for the follower's output
 vsrc src 0 {level}
 rsource src in 1k
 vout drive 0 {level}
@@ -25,7 +25,7 @@ cout inn 0 10p
 xdut in inn ga gb ia iab ib ibb vdd 0 chopin
 xpairs ga gb vbn vbp nd nd pd pd vdd 0 inpairs
 
-* copies held in phase A and in phase B for the static input current
+* hold two more copies in phase A and phase B
 vsrca srca 0 {level}
 rsourcea srca ina 1k
 routa drive inna 100
@@ -52,7 +52,7 @@ let levels[1] = op1.supply / 2
 let levels[2] = op1.supply - 0.2
 let index = 0
 
-* each level: three whole periods between mid-phase instants, one edge of each kind
+* measure three whole periods and one edge of each kind at each level
 foreach case low mid high
   let value = levels[index]
   alterparam level = $&value

@@ -1,12 +1,12 @@
-* chopin_ron: on-resistance of each path of the input chopper over the input range
+* chopin_ron: input chopper on-resistance
 
-* supply and phases, one copy held in each phase
+* hold one copy in each phase
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 xa inpa inna gaa gba high 0 0 high vdd 0 chopin
 xb inpb innb gab gbb 0 high high 0 vdd 0 chopin
 
-* every path sees 1 mV across it at the common level
+* put 1 mV across every path
 vlevel level 0 {vdd/2}
 vinpa inpa level 0
 vinna inna level 0
@@ -36,7 +36,7 @@ foreach path a1 a2 b1 b2
   let last = ron_{$path}[length(ron_{$path}) - 1]
   echo ron_{$path}_high_kohm = $&last
 end
-* level of the largest resistance, path a1
+* find the level of the largest resistance
 let worst = v(level)[0]
 let largest = ron_a1[0]
 let index = 0

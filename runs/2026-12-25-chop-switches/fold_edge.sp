@@ -1,30 +1,30 @@
-* fold_edge: swing of the fold nodes around each edge of the fold chopper
+* fold_edge: fold node swing at the edges
 
-* chop period, phase edge time and the overlap (negative: a dead time) centred on the chop edges
+* set the chop period, phase edges and overlap (a negative overlap is a dead time)
 .param period=10u edge=1n overlap=10n
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vdd vbn vbnc vbp vbpc enb enp bias
 
-* fold phases
+* drive ideal fold phases
 vfa fa 0 pulse({vdd} 0 {period/2 + overlap/2 - edge/2} {edge} {edge} {period/2 - overlap - edge} {period})
 vfab fab 0 pulse(0 {vdd} {period/2 + overlap/2 - edge/2} {edge} {edge} {period/2 - overlap - edge} {period})
 vfb fb 0 pulse(0 {vdd} {period/2 - overlap/2 - edge/2} {edge} {edge} {period/2 + overlap - edge} {period})
 vfbb fbb 0 pulse({vdd} 0 {period/2 - overlap/2 - edge/2} {edge} {edge} {period/2 + overlap - edge} {period})
 xdut nd1 nd2 nc1 nc2 pd1 pd2 pc1 pc2 fa fab fb fbb vdd 0 chopfold
 
-* input pairs at VDD/2 on both inputs
+* bias the input pairs at VDD/2
 vlevel level 0 {vdd/2}
 xpairs level level vbn vbp nd1 nd2 pd1 pd2 vdd 0 inpairs
 
-* top: the fold sources and PMOS cascodes as sized in summing
+* copy summing's fold sources and PMOS cascodes
 xps1 nd1 vbp vdd vdd sg13_lv_pmos w=144u l=2u ng=18 m=1
 xps2 nd2 vbp vdd vdd sg13_lv_pmos w=144u l=2u ng=18 m=1
 xpc1 drain vbpc nc1 vdd sg13_lv_pmos w=120u l=1u ng=24 m=1
 xpc2 drain vbpc nc2 vdd sg13_lv_pmos w=120u l=1u ng=24 m=1
 vdrain drain 0 {vdd/2}
 
-* bottom: NMOS cascodes and sinks as in summing, the sinks' gate from a diode at their rest current
+* copy summing's NMOS cascodes and sinks, the sinks on a diode at their rest current
 xnc1 drain vbnc pc1 0 sg13_lv_nmos w=100u l=1u ng=20 m=1
 xnc2 drain vbnc pc2 0 sg13_lv_nmos w=100u l=1u ng=20 m=1
 xns1 pd1 gate 0 0 sg13_lv_nmos w=16u l=4u ng=4 m=1
@@ -37,7 +37,7 @@ idiode vdd gate 28u
 .control
 set num_threads=1
 
-* make before break with three overlaps, then the same edges with a 10 ns dead time
+* run three overlaps, then a 10 ns dead time
 let overlaps = vector(4)
 let overlaps[0] = 10n
 let overlaps[1] = 5n

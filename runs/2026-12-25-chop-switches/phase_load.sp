@@ -1,23 +1,23 @@
-* phase_load: gate charge and capacitance that each phase line presents, and its static current
+* phase_load: phase line loads
 
-* one chop period, phase edge time, input dead time and fold overlap, both centred on the chop edges
+* set the chop period, phase edges, input dead time and fold overlap
 .param period=10u edge=1n dead=10n overlap=10n level=0.6 fold_top=1 fold_bottom=0.2
 
 vdd vdd 0 {vdd}
 
-* input phases: break before make
+* drive ideal input phases, breaking before making
 via ia 0 pulse({vdd} 0 {period/2 - dead/2 - edge/2} {edge} {edge} {period/2 + dead - edge} {period})
 viab iab 0 pulse(0 {vdd} {period/2 - dead/2 - edge/2} {edge} {edge} {period/2 + dead - edge} {period})
 vib ib 0 pulse(0 {vdd} {period/2 + dead/2 - edge/2} {edge} {edge} {period/2 - dead - edge} {period})
 vibb ibb 0 pulse({vdd} 0 {period/2 + dead/2 - edge/2} {edge} {edge} {period/2 - dead - edge} {period})
 
-* fold phases: make before break
+* drive ideal fold phases, making before breaking
 vfa fa 0 pulse({vdd} 0 {period/2 + overlap/2 - edge/2} {edge} {edge} {period/2 - overlap - edge} {period})
 vfab fab 0 pulse(0 {vdd} {period/2 + overlap/2 - edge/2} {edge} {edge} {period/2 - overlap - edge} {period})
 vfb fb 0 pulse(0 {vdd} {period/2 - overlap/2 - edge/2} {edge} {edge} {period/2 + overlap - edge} {period})
 vfbb fbb 0 pulse({vdd} 0 {period/2 - overlap/2 - edge/2} {edge} {edge} {period/2 + overlap - edge} {period})
 
-* signal nodes held at their levels by ideal sources
+* hold every signal node on an ideal source
 vsignal signal 0 {level}
 xin signal signal signal signal ia iab ib ibb vdd 0 chopin
 vtop top 0 {fold_top}
@@ -39,7 +39,7 @@ let top = op1.supply - 0.17
 alterparam fold_top = $&top
 let index = 0
 
-* each level: charge from every line's driver over each of its two edges in one period
+* integrate each driver's charge over both edges at each level
 foreach case low mid high
   let value = levels[index]
   alterparam level = $&value
@@ -66,7 +66,7 @@ foreach case low mid high
   let index = index + 1
 end
 
-* held in phase A as in sleep, chopin at the lowest input and chopfold's nodes at vss
+* hold phase A as in sleep, chopin at the lowest input and chopfold's nodes at vss
 alterparam level = 0.1
 alterparam fold_top = 0
 alterparam fold_bottom = 0
