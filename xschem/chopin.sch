@@ -27,7 +27,7 @@ C {lab_pin.sym} 1080 80 0 0 {name=l6 lab=iab}
 C {lab_pin.sym} 1120 110 0 1 {name=l7 lab=ga}
 C {lab_pin.sym} 1120 80 0 1 {name=l8 lab=vdd}
 T {carries the path up to mid-supply (0.57 V at ss 0 C)
-L 0.25u: most conductance per gate current
+L 0.25u: within 2% of the most conductance per gate current
 width capped by that gate current (1.6 nA/um2 at 0.2 V, ff 70 C),
 which the in pin supplies; 2 fingers of 1.75u} 90 55 0 0 0.2 0.2 {}
 T {fills in at and above mid-supply

@@ -8,14 +8,14 @@ Every switch is a group of equal devices, so that the four paths of each chopper
 
 | Cell | Device | W/L, fingers | Gate | Reason |
 |---|---|---|---|---|
-| chopin | NMOS switch (mna1, mna2, mnb1, mnb2) | 3.5u/0.25u, 2 | ia or ib | carries the path up to mid-supply; L 0.25u gives the most conductance per gate current, and the width is held down by that gate current at 0.2 V, ff 70 C |
+| chopin | NMOS switch (mna1, mna2, mnb1, mnb2) | 3.5u/0.25u, 2 | ia or ib | carries the path up to mid-supply; L 0.25u gives within 2% of the most conductance per gate current, and the width is held down by that gate current at 0.2 V, ff 70 C |
 | chopin | PMOS switch (mpa1, mpa2, mpb1, mpb2) | 18u/0.18u, 4 | iab or ibb | fills in at and above mid-supply; L 0.18u gives the most conductance at 0.57 V per gate current at VDD - 0.2 V; body on vdd |
 | chopin | dummies (suffix s on inp or inn, g on ga or gb) | NMOS 1.75u/0.25u, 1; PMOS 9u/0.18u, 2 | complementary line | cancel the switch's channel charge on each side |
 | chopfold | PMOS switch (mpa1, mpa2, mpb1, mpb2) | 40u/0.13u, 8 | fab or fbb | drop at most 2.33 mV at the cascode current at every case run; minimum L for the least gate charge |
 | chopfold | NMOS switch (mna1, mna2, mnb1, mnb2) | 20u/0.13u, 4 | fa or fb | as the PMOS, on the bottom fold nodes |
 | chopfold | dummies (suffix f on the fold node, c on the cascode source) | PMOS 20u/0.13u, 4; NMOS 10u/0.13u, 2 | complementary line | cancel each edge's charge on the fold nodes as it happens |
 
-The PMOS bodies stay on vdd. A body on the signal side would lower the threshold at mid-supply by about 0.1 V, but the drain junction of an off switch would then conduct whenever out and in part by more than a diode drop, as on a large input step.
+The PMOS bodies stay on vdd. A body on the signal side would give the PMOS about four times the conductance at mid-supply (1u/0.13u at ss 0 C: 27 against 111 kohm, from a sizing sweep that was not kept), but the drain junction of an off switch would then conduct whenever out and in part by more than a diode drop, as on a large input step.
 
 In a chopper every node has one switch turning off and one turning on at each edge, so the two switches' charges cancel over the edge. The dummies are still needed because the two halves of an edge are apart in time (the input dead time, the fold overlap), and because the charge splits unequally between a node driven through 1 kohm and one driven by the output.
 
