@@ -125,7 +125,7 @@ The capacitance is the larger charge from the line's driver over its two edges, 
 | fa, fb | two NMOS switches 20u/0.13u, four PMOS dummies 20u/0.13u | 166 | 158 | 175 | 14.17 (fa high) |
 | fab, fbb | two PMOS switches 40u/0.13u, four NMOS dummies 10u/0.13u | 168 | 160 | 177 | 14.15 (fbb high) |
 
-Each line's load is the same in both phases and at both edges to within 1 fF. The lines held low (iab, ib, fab, fb) draw at most 0.02 nA. At ff_hot the four high lines draw 38 nA in the held state from their driver's supply, through the gates of the on NMOS switches and dummies, and the phase generator's own leakage comes on top of that. The charge all eight lines take from vdd at their rising edges is 1.0 to 1.4 pC a period, about 0.12 uA at 100 kHz at tt and 0.14 uA at ff_hot, against chopclk's 5 uA.
+Each line's load is the same in both phases and at both edges to within 1%. The dummies cancel an edge only while a line and its complement switch together, so the phase generator must keep the skew within each pair (ia and iab, ib and ibb, fa and fab, fb and fbb) small against the edge time. No bench here was run with such a skew. The lines held low (iab, ib, fab, fb) draw at most 0.02 nA. At ff_hot the four high lines draw 38 nA in the held state from their driver's supply, through the gates of the on NMOS switches and dummies, and the phase generator's own leakage comes on top of that. The charge all eight lines take from vdd at their rising edges is 1.0 to 1.4 pC a period, about 0.12 uA at 100 kHz at tt and 0.14 uA at ff_hot, against chopclk's 5 uA.
 
 ## What is not met
 
