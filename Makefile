@@ -1,13 +1,13 @@
 # tolrailbuffer
 
-CELLS := bias inpairs summing classab
+CELLS := bias inpairs summing classab chopin chopfold chopclk
 LEVELS := core rropamp tolrailbuffer
 BENCHES := openloop loop follower_dc offset_mc thd supply function step slew startup noise sleep wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-rules antenna picture model results test pytest signoff headroom crossings nqs mismatch sigma power-down plots views model-records adc-driver clean
+.PHONY: all netlist layout layout-rules antenna picture model results test pytest signoff headroom crossings nqs mismatch sigma power-down plots views model-records adc-driver chop-records chop-floor chop-crossings chop-headroom clean
 
 all: results
 
@@ -274,3 +274,60 @@ adc-driver: netlist layout
 
 clean:
 	rm -rf build
+
+# records of the chopped variant outside CI: the measurement floor, chop at 20 and 200 kHz, the clock
+# started and stopped, the crossings on the chopped benches and the headroom against the built stack;
+# the three parts take separate folders, so `make -j 3 chop-records` runs them side by side
+CHOP_RUN ?= runs/2026-12-25-chop-records
+CHOP_DIR := build/chop-records
+CHOP_CROSSING_BENCHES := chop chop_loop
+CHOP_RECORDS := chop_held chop_startstop chop_reltol4 chop_fine chop_planted chop_20k chop_200k
+
+chop-records: chop-floor chop-crossings chop-headroom
+	@echo "chop-records: wrote $(CHOP_RUN)"
+
+chop-floor: netlist layout
+	@rm -rf $(CHOP_DIR)/decks; mkdir -p $(CHOP_DIR)/decks/spice $(CHOP_RUN)
+	@sed -e 's|^\.include \.\./spice/|.include ../../../spice/|' -e 's|reltol=1e-5|reltol=1e-4|' benches/chop.sp > $(CHOP_DIR)/decks/chop_reltol4.sp
+	@sed -e 's|^\.include \.\./spice/|.include ../../../spice/|' -e 's|reltol=1e-5|reltol=1e-6|' -e 's|^  tran 50n 21u|  tran 10n 21u|' benches/chop.sp > $(CHOP_DIR)/decks/chop_fine.sp
+	@sed -e 's|^\.include \.\./spice/|.include spice/|' benches/chop.sp > $(CHOP_DIR)/decks/chop_planted.sp
+	@sed -e 's|^\.include \.\./spice/|.include ../../../spice/|' -e 's|period=10u|period=50u|' -e 's| 0\.5u 1n 1n | 5u 1n 1n |' -e 's|^  tran 50n 21u|  tran 100n 106u|' benches/chop.sp > $(CHOP_DIR)/decks/chop_20k.sp
+	@sed -e 's|^\.include \.\./spice/|.include ../../../spice/|' -e 's|period=10u|period=5u|' -e 's|^  tran 50n 21u|  tran 20n 11u|' benches/chop.sp > $(CHOP_DIR)/decks/chop_200k.sp
+	@cp spice/tolrailbuffer_chop.spice spice/rropamp_chop.spice $(CHOP_DIR)/decks/spice/
+	@sed -e 's|^xpairs ga gb |xpairs gplant gb |' -e 's|^\.ends core_chop|* deliberate 1 mV offset between the input chopper and the pairs, for the floor record\nvplant gplant ga dc 1m\n.ends core_chop|' \
+	  spice/core_chop.spice > $(CHOP_DIR)/decks/spice/core_chop.spice
+	@grep -q 'reltol=1e-4' $(CHOP_DIR)/decks/chop_reltol4.sp && grep -q '^  tran 10n 21u' $(CHOP_DIR)/decks/chop_fine.sp \
+	  && grep -q '^vplant' $(CHOP_DIR)/decks/spice/core_chop.spice && grep -q ' 5u 1n 1n ' $(CHOP_DIR)/decks/chop_20k.sp \
+	  && grep -q '^  tran 20n 11u' $(CHOP_DIR)/decks/chop_200k.sp \
+	  || { echo "chop-floor: benches/chop.sp or spice/core_chop.spice no longer holds the lines that the records change"; exit 1; }
+	@echo "chop-floor: $(CHOP_RECORDS) at tt"
+	@signoff sim -j 4 records/tolrailbuffer-chop.toml $(CHOP_RECORDS) --corner tt --out $(CHOP_DIR)/floor > $(CHOP_RUN)/floor-tt.txt 2>&1 \
+	  || { cat $(CHOP_RUN)/floor-tt.txt; exit 1; }
+	@for bench in $(CHOP_RECORDS); do sed "s|^.*/tt/||" $(CHOP_DIR)/floor/spec/$$bench/tt/post.log 2>/dev/null | sed "s/^/$$bench: /"; done > $(CHOP_RUN)/floor-levels.txt
+	@echo "chop-floor: wrote $(CHOP_RUN)/floor-tt.txt"
+
+chop-crossings: netlist layout
+	@mkdir -p $(CHOP_RUN)
+	@for case in $(SUPPLY_CROSSINGS); do \
+	  echo "== signoff sim signoff/tolrailbuffer.toml $(CHOP_CROSSING_BENCHES) --corner $$case"; \
+	  signoff sim -j 2 signoff/tolrailbuffer.toml $(CHOP_CROSSING_BENCHES) --corner $$case --out $(CHOP_DIR)/crossing 2>&1 || echo "chop-crossings: failed to run"; \
+	done > $(CHOP_RUN)/crossings.txt
+	@for corner in $(PASSIVE_CROSSINGS); do \
+	  echo "== signoff sim records/tolrailbuffer-crossings.toml $(CHOP_CROSSING_BENCHES) --corner $$corner"; \
+	  signoff sim -j 2 records/tolrailbuffer-crossings.toml $(CHOP_CROSSING_BENCHES) --corner $$corner --out $(CHOP_DIR)/crossing 2>&1 || echo "chop-crossings: failed to run"; \
+	done >> $(CHOP_RUN)/crossings.txt
+	@echo "chop-crossings: wrote $(CHOP_RUN)/crossings.txt"
+
+chop-headroom: netlist layout
+	@mkdir -p $(CHOP_RUN); rm -f $(CHOP_RUN)/headroom.txt
+	@for case in "ss_cold" "ff_hot" "ff_hot vdd=1.14" "ss_cold vdd=1.32"; do \
+	  set -- $$case; corner=$$1; at=$${2:+--at $$2}; name=$$corner$${2:+_vdd_$${2#vdd=}}; \
+	  temp=$$(case $$corner in ss_cold) echo 0;; ff_hot) echo 70;; esac); \
+	  for bench in headroom chop_headroom; do \
+	    signoff sim signoff/tolrailbuffer.toml $$bench --schematic --corner $$corner $$at --out $(CHOP_DIR)/$$bench > /dev/null || exit 1; \
+	    grep -E '^[a-z0-9_]+ = ' $(CHOP_DIR)/$$bench/spec/$$bench/$$name/run.log > $(CHOP_RUN)/$$bench-$$name.txt || exit 1; \
+	  done; \
+	  echo "== $$name, $$temp C" >> $(CHOP_RUN)/headroom.txt; \
+	  $(PYTHON) -m measure.headroom $(CHOP_RUN)/headroom-$$name.txt $(CHOP_RUN)/chop_headroom-$$name.txt --temp $$temp >> $(CHOP_RUN)/headroom.txt || exit 1; \
+	done
+	@echo "chop-headroom: wrote $(CHOP_RUN)/headroom.txt"

@@ -35,10 +35,10 @@ foreach level 0 1 2
   let held = v(out) - v(in)
   echo "$held_a $&held" > chop_{$level}.held
 
-  * three periods to settle, then four to measure
+  * two periods from the held phase A, whose state the first edge finds settled
   alterparam mode = 2
   reset
-  tran 10n 71u
+  tran 50n 21u
   let iin = -i(vsrc)
   wrdata chop_{$level}.txt v(chop) v(in) v(out) v(xdut.xamp.xcore.nd1) v(xdut.xamp.xcore.nd2) v(xdut.xamp.xcore.pd1) v(xdut.xamp.xcore.pd2) iin
 end

@@ -23,9 +23,9 @@ cload out 0 10p
 foreach level 0 1 2
   alterparam level = $level
 
-  * three periods to settle, then four to measure
+  * one period to settle, then two to measure
   reset
-  tran 10n 71u
+  tran 50n 31u
   let iin = -i(vsrc)
   wrdata chop_1meg_{$level}.txt v(chop) v(in) v(out) v(xdut.xamp.xcore.nd1) v(xdut.xamp.xcore.nd2) v(xdut.xamp.xcore.pd1) v(xdut.xamp.xcore.pd2) iin
 end

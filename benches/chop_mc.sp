@@ -16,16 +16,16 @@ rload out mid 20k
 vmid mid 0 {vdd/2}
 cload out 0 10p
 
-* mean over the four whole periods after three to settle, from one rising chop edge to another
+* mean over the first whole period, from one rising chop edge to the next; the run starts settled in phase A
 .save v(in) v(out)
 .options method=gear reltol=1e-5
 .control
 foreach high 0 1
   alterparam high = $high
   reset
-  tran 10n 71u
+  tran 50n 11u
   let error = v(out) - v(in)
-  meas tran mean avg error from=30.5005u to=70.5005u
+  meas tran mean avg error from=0.5005u to=10.5005u
   let uv = mean * 1e6
   if $high = 0
     let mean_low_uv = uv

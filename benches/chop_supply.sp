@@ -19,9 +19,9 @@ cload out 0 10p
 .save i(vdd)
 .options method=gear reltol=1e-4
 .control
-tran 10n 41u
+tran 50n 21u
 let supply_current = -i(vdd)
-meas tran iq avg supply_current from=20.5005u to=40.5005u
+meas tran iq avg supply_current from=10.5005u to=20.5005u
 let iq_ua = iq * 1e6
 print iq_ua
 .endc

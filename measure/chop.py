@@ -11,7 +11,7 @@ from .data import MeasureError, command_line, read_wrdata, report
 COLUMNS = ("chop", "in", "out", "nd1", "nd2", "pd1", "pd2", "iin")
 SETTLE_BAND = 73e-6
 LATE_SHARE = 0.1
-SKIP_PERIODS = 3
+SKIP_PERIODS = 0
 
 
 def chop_edges(time, chop):
@@ -130,11 +130,12 @@ def main(argv):
     parser.add_argument("levels", nargs="+", help="a level's files without their suffix: PREFIX.txt (wrdata) and PREFIX.held")
     parser.add_argument("--band", type=float, default=SETTLE_BAND, help="settling band in V")
     parser.add_argument("--no-held", action="store_true", help="the run has no held operating points")
+    parser.add_argument("--skip", type=int, default=SKIP_PERIODS, help="whole chop periods left to settle before the measured ones")
     args = parser.parse_args(argv)
     for prefix in args.levels:
         held = None if args.no_held else read_held(f"{prefix}.held")
         print(f"{prefix}: measuring")
-        figures = level_figures(f"{prefix}.txt", held, args.band)
+        figures = level_figures(f"{prefix}.txt", held, args.band, args.skip)
         report("mean_uv", figures["mean"] * 1e6)
         if held is not None:
             report("held_a_uv", held[0] * 1e6)

@@ -554,13 +554,16 @@ def main(argv):
     if unheard:
         raise MeasureError(f"{unheard[0]} is in the netlist but has no onoise_ vector; did the run use this deck?")
 
-    # leave out elements whose noise reaches out at no frequency at all
-    quiet = [label for label, density in totals.items() if np.all(density == 0)]
+    # leave out elements whose noise reaches out at no frequency at all, and MOS dummies whose
+    # drain and source are one net, which carry no channel current and read zero at some points
+    shorted = {leaf.label for leaf in leaves if leaf.kind == "mos" and leaf.nets[0] == leaf.nets[2]}
+    quiet = [label for label, density in totals.items() if label in shorted or np.all(density == 0)]
     for label in quiet:
         del totals[label]
         del sides[label]
     if quiet:
-        print(f"note: {len(quiet)} element(s) give no output noise at any frequency and are left out: {', '.join(quiet[:4])}")
+        print(f"note: {len(quiet)} element(s) with a shorted channel or no output noise at any frequency are left out: "
+              f"{', '.join(quiet[:4])}")
     error = check_densities(run, totals)
     inside_count = sum(1 for label in totals if sides[label])
     print(f"{inside_count} devices between the choppers, {len(totals) - inside_count} outside; "

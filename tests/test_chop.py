@@ -169,7 +169,7 @@ def test_still_clock_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     time, columns = record()
-    keep = time < DELAY + 2.2 * PERIOD
+    keep = time < DELAY + 0.8 * PERIOD
     write(tmp_path / "level.txt", time[keep], [column[keep] for column in columns])
     with pytest.raises(MeasureError, match="too few"):
         level_figures(tmp_path / "level.txt")

@@ -260,3 +260,16 @@ def test_element_silent_everywhere_is_left_out(tmp_path, capsys):
     want = expected("a")
     rsource = held_power(*next(row[3] for row in make_cases.ELEMENTS if row[0] == "rsource"))
     assert printed["outside_uv"] == pytest.approx(np.sqrt((want["outside_uv"] * 1e-6) ** 2 - rsource) * 1e6, rel=0.01)
+
+
+def test_shorted_dummy_is_left_out(tmp_path, capsys):
+    # a dummy with drain and source on one net reads exact zeros at some points only
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK.read_text().replace(".ends core_chop", "xdummy nd1 nd1 nd1 vss sg13_lv_nmos w=1u l=1u\n.ends core_chop", 1))
+    (tmp_path / "cells.spice").write_text((CASES / "cells.spice").read_text())
+    coarse = np.geomspace(0.5, 100e6, 200)
+    found = make_cases.vectors(coarse, "a")
+    found.append(("onoise_n.xdut.xcore.xdummy.nsg13_lv_nmos", np.where(np.arange(coarse.size) % 2, 1e-18, 0.0)))
+    make_cases.write_raw(tmp_path / "dummy.raw", coarse, found)
+    printed = figures(capsys, tmp_path / "dummy.raw", deck, "--chop", CHOP)
+    assert printed["noise_uv"] == pytest.approx(expected("a")["noise_uv"], rel=0.01)

@@ -229,3 +229,57 @@ The first hand run of the kit's antenna deck passed sg13g2_tech_default.json as 
 ## The model's fit took a second operating point of block_summing
 
 In the model view at ss, 70 C and 1.32 V, the follower missed by 146 mV at VDD - 0.1 V. At the 1.15 V level of block_summing the operating point had settled in a second state of the bench's DC loop, with gp at 87 mV, gn at 72 mV and out 167 mV from inp, and the fit took its 4.5 kohm output resistance without complaint (worst curve residual 1595%). The three block benches now give the operating point a hint near the running levels (`.nodeset` on gp and gn), which leaves every figure at ff_hot unchanged to the printed digit, and stop with an error wherever out ends more than 10 mV from inp, so a wrong state never reaches the fit. records/tolrailbuffer-model.toml also runs bias extracted now, as the sign-off does. Run 2026-12-25-macro-views.
+
+## Chopped variant
+
+### Minimum-length input switches are the weakest at mid-supply
+
+At ss, 1.14 V and 0 C a 1u/0.13u NMOS with its source at 0.57 V measured 58 kohm, against 12.6 kohm at L 0.25u and 10.7 kohm at L 0.35u, because the short device's threshold, raised further by the body effect, leaves it almost off at mid-supply. chopin's NMOS is therefore 0.25u long, which gives the most conductance per unit of gate current, and its PMOS 0.18u for the same reason at VDD - 0.2 V. The sizing sweep of single devices was not kept. Run 2026-12-25-chop-switches.
+
+### Dummies double the input switch's gate current
+
+With half-size dummies on both sides, a 4u/0.25u NMOS switch and a 24u/0.13u PMOS drew 4.2 nA out of the in pin at 0.2 V at ff_hot against the 5 nA of chop_iin, 3.15 nA of it in the on NMOS and the two NMOS dummies that are on with it. The NMOS went to 3.5u and the PMOS to 18u/0.18u, which keeps the conductance with less gate current (3.60 nA, 1.80 kohm at ss_cold). Dummies on one side only would have given 3.2 nA but about 60% more charge a period. Run 2026-12-25-chop-switches.
+
+### Fold switch drop over 3 mV when slow and hot
+
+A 30u/0.13u PMOS fold switch dropped 3.11 mV at ss, 1.14 V and 70 C, where the mobility falls while the cascode current rises to 25.8 uA. The PMOS fold switches are 40u and the NMOS 20u, which leaves at most 2.33 mV in any case run. Run 2026-12-25-chop-switches.
+
+### Fold nodes dipped 99 mV at each edge
+
+Without dummies in chopfold, nd1 fell by 99 mV at tt when a PMOS switch turned on, because its gate edge couples straight onto the fold node and the opposite edge of the switch turning off comes an overlap later. Shorter overlaps changed nothing. Half-size dummies on the complementary lines, on both sides of every fold switch, cancel each edge as it happens, and the swing fell to about 20 mV. Run 2026-12-25-chop-switches.
+
+### Held switch copies disturbed through a shared output node
+
+The first charge bench of chopin fed the held copies' inn from the same stand-in output as the clocked copy, whose edges then reached the held copies' in pins through the pairs' gate capacitance as 0.45 nA of false current. Each copy now has its own stand-in. Run 2026-12-25-chop-switches.
+
+### Phase generator symbol pins stopped the netlister
+
+The first chopclk.sym gave its pins dir=in and dir=out while the schematic uses iopin for every port, and xschem wrote the netlist but exited with status 10, so the Makefile's rule deleted it. Every pin is dir=inout, as in the other leaves. Run 2026-12-25-chopclk.
+
+### Dead time too short, then unequal at the two edges
+
+Two plain inverters gave 0.75 ns between the early and late copies of chop. L 2u and a 2u/1.5u MOS capacitor on each slow node gave 5.3 ns, but the falling edge then saw the capacitors in inversion over its whole swing and took 7.5 ns. The capacitors stay as they are, because they rest at Vgs = 0 in sleep and draw no gate current, and the slow stages' drive was made unequal instead (5.12 and 5.04 ns at tt). Run 2026-12-25-chopclk.
+
+### Phase generator leakage at ff_hot
+
+The first chopclk drew 50 nA asleep at ff_hot. PMOS at L 0.13u leaked 2.2 nA per um, and the on slow-stage NMOS drew 4.5 nA of gate current. L 0.2u on the PMOS and a 0.15u/0.3u slow NMOS give 24 nA. The longer PMOS then moved the true and complement lines 53 to 63 ps apart, which the splitter's transmission gate, widened to 2u, brought back to 9 to 38 ps. Run 2026-12-25-chopclk.
+
+### Crossing times and pin charge read from coarse data
+
+Crossings near 11 us printed as 1.100147e-05 came out in 10 ps steps, so the phase generator's bench measures each crossing as an interval from the chop pin's own crossing. ngspice's integral of the sampled chop pin current gave 17 fC an edge with a 20 ns maximum step and 9.3 fC with 0.5 ns, so the bench integrates the current on a capacitor through a current-controlled source instead. Run 2026-12-25-chopclk.
+
+### The chopped transient took six minutes a corner
+
+The chop bench's first form ran seven chop periods with a 10 ns print step, which ngspice also takes as the maximum step, so each level needed at least 7,100 points of 437 PSP devices and took 108 s. Every period gave the same chopped mean to 0.003 uV, because the run starts from the operating point in phase A, which is the state that the first edge finds in steady chopping. The bench measures the first two periods with a 50 ns step, 21 us a level, and the mismatch bench the first period. Runs 2026-12-25-chop-integration and 2026-12-25-chop-records.
+
+### Noise of elements that cannot make any
+
+The noise estimate first stopped on a MIM capacitor of classab, whose model carries a noisy series resistance, and then on a PMOS dummy of the extracted inpairs with all four terminals on its tail node, whose total read exactly zero at some frequencies. measure/chopnoise.py judges the kit's MIM capacitors by their terminals like its resistors, and leaves out MOS devices whose drain and source are one net and elements that are zero at every frequency, with a note. Run 2026-12-25-chop-integration.
+
+### Unchopped mismatch outside the choppers (open)
+
+The chopped mean's sigma is 61 and 70 uV at 0.2 V and VDD - 0.2 V (30 samples, extracted) against 30 uV. What lies between the choppers gives only 4 to 5 uV. The rest is the mismatch of the summing cascodes and the class-AB floating stacks, which the choppers do not swap. A cascode's threshold error moves the drain of the sink or fold source it stands on, and with 5 and 22 mV of Vds - Vdsat those devices turn it into a current error at baseband. On the schematic, four times the area on the cascodes and on the stacks brings all three mismatch rows within their limits, but those cells are shared with the continuous buffer and drawn, and the larger cascodes alone would take the macro well past its area budget. Run 2026-12-25-chop-mismatch.
+
+### The 20 kHz record read before the run began
+
+The first chop run at 20 kHz stopped in measure.chop, because the first edge at 0.5 us left no room for the held level before it (a tenth of the 25 us half period). The 20 kHz copy starts its clock at 5 us. Run 2026-12-25-chop-records.
