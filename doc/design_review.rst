@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading before any design work (R rows), again while
 the first cut was built (S rows), and once more on the landed first cut and on
 the plan for layout and model (T and L rows). The built buffer and the plan for
-power-down and for the whole buffer drawn were reviewed last (U and P rows).
+power-down and for the whole buffer drawn were reviewed next (U and P rows),
+and the plan for the chopped variant last (C rows).
 Each row is a failing case that held against the design: its severity, the fix
 or the reason for none, the test or run that covers it, and where it stands
 now. Runs are folders in runs/; a figure says whether it comes from the
@@ -442,3 +443,93 @@ Built buffer, power-down and the whole buffer drawn
      - met: bias is 57.62 um by 64 um beside the core, and the macro
        measures 332.66 um by 64 um, 21,290 um2 against 22,000 um2 (goals
        check of signoff/macro.toml, run 2026-12-25-macro)
+
+Chopped variant
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - An offset row that chopping cannot meet: with chop running the
+       chopped mean of out - in is 44, 30 and 186 uV at tt (130 to 208 uV
+       at ss_cold), the finite-gain error into the load and the cascodes
+       and classab, all outside the choppers.
+     - high
+     - The chopper's own error is judged: the chopped mean minus the mean
+       of the two held phases, at most 20 uV; the random part by chop_sigma
+       (here chop_sigma_low and chop_sigma_high) and chop_change, 30
+       samples.
+     - chop_residual at every corner; chop_sigma_low, chop_sigma_high and
+       chop_change, 30 samples at tt; the measurement floor record with a
+       planted 1 mV offset (``make chop-records``)
+     - chop_residual met: 10.5, 12.7 and 11.6 uV at tt, ss_cold and ff_hot
+       (run 2026-12-25-ci-chop); floor about 1 uV, the planted 1 mV falls
+       by at least 2,500 times (run 2026-12-25-chop-records); the three
+       mismatch rows missed at 61.4, 70.4 and 26.1 uV, set by the
+       unchopped cascodes and class-AB stacks, open in signoff/pending
+       with three attempts (run 2026-12-25-chop-mismatch)
+   * - C2
+     - Input current of the input chopper: 1.43 nA at 100 kHz at tt and
+       4.7 nA at ff_hot, mostly the on NMOS switch's gate current; at
+       1 Mohm the edge settles to 73 uV only after 1.5 us.
+     - medium
+     - Half-size dummies on both sides of every switch; the NMOS switch at
+       3.5u/0.25u and the PMOS at 18u/0.18u for less gate current at the
+       same on-resistance; chop_iin at most 5 nA; the 1 Mohm case is a row.
+     - chop_iin and chop_settle_1meg at every corner; chop at 20 and
+       200 kHz in the records
+     - met: 1.01, 0.50 and 3.38 nA; 2.26, 2.13 and 2.44 us from 1 Mohm
+       against 2.5 us, the least margin of any row (run 2026-12-25-ci-chop);
+       1.63 nA at 200 kHz at tt (run 2026-12-25-chop-records)
+   * - C3
+     - A 20 mV fold-chopper drop against a stack whose sinks keep 5 mV of
+       Vds - Vdsat at ss_cold and whose NMOS cascodes sit in triode at
+       ff_hot; a replica switch in the cascode bias would push them
+       further.
+     - high
+     - Fold switches of 40u (PMOS) and 20u (NMOS) at minimum length with
+       half-size dummies, drop at most 3 mV, no device to lose more than
+       0.15 UT of its built margin, no replica switch.
+     - headroom record of the chopped variant against the continuous
+       buffer at the four headroom cases (``make chop-records``,
+       measure.headroom)
+     - met: largest drop 2.09 mV (ff, 1.14 V, 70 C), largest loss
+       0.094 UT, both on the fold sources and sinks (run
+       2026-12-25-chop-records)
+   * - C4
+     - The phase fault aimed at settling is invisible at out: with chopfold
+       on the break-before-make phases out is within 3.4 uV of its late
+       value 200 ns after each edge, but pd1 dips 168 mV.
+     - high
+     - A row on the fold nets' swing around each edge beyond their held
+       levels, at most 100 mV, read by name on nd1, nd2, pd1 and pd2; the
+       fault is aimed at it.
+     - chop_fold_dip at every corner; fault chopfold_on_input_phases;
+       measure.chop tests
+     - met: 19.5, 18.5 and 23.8 mV; the fault reads 169 to 290 mV at every
+       level and corner (run 2026-12-25-ci-chop)
+   * - C5
+     - The noise row ignores the converter's sampling: a SAR sampling at
+       200 kS/s folds the whole output noise into 0.5 to 150 Hz, about
+       8 uV rms against 0.35 to 0.4 uV chopped.
+     - medium
+     - The noise bench prints the continuous-time estimate (the row, at
+       most 1 uV) and the sampled figure at 200 kS/s beside it; the
+       datasheet gives both and the filter that the first assumes.
+     - chop_noise at every corner; measure.chopnoise and its tests (a
+       known spectrum, harmonic weights, the side of each device, garbled
+       inputs); folded noise behind a first-order filter (run
+       2026-12-25-chop-noise-filter)
+     - met: 0.58, 0.62 and 0.59 uV rms continuous-time, 7.6, 6.9 and
+       8.8 uV rms sampled without a filter (run 2026-12-25-ci-chop); the
+       datasheet gives 0.95 to 1.6 uV rms folded behind a first-order
+       filter at 200 kHz to 1 MHz
+

@@ -8,7 +8,7 @@ At tt, by level (0.2 V, VDD/2, VDD - 0.2 V). The chop bench runs at reltol 1e-5 
 
 | Case | Chopped mean (uV) | Residual against the held phases (uV) |
 |---|---|---|
-| the bench as in CI (run 2026-12-25-chop-integration's later form) | 41.9, 30.0, 188.9 | 1.9, 1.3, 10.5 |
+| the bench itself (chop-tt.txt of run 2026-12-25-ci-chop) | 41.9, 30.0, 188.9 | 2.0, 1.3, 10.5 |
 | reltol 1e-4 (chop_reltol4) | 41.6, 29.8, 188.1 | 1.6, 1.2, 9.7 |
 | reltol 1e-6 and a 10 ns step (chop_fine) | 42.1, 30.1, 189.5 | 2.1, 1.4, 11.1 |
 | a 1 mV source between chopin's ga and the pairs (chop_planted) | 42.0, 30.0, 189.3 | 1.9, 1.4, 10.8 |
