@@ -22,9 +22,9 @@ def chop_edges(time, chop):
     low, high = chop.min(), chop.max()
     if high - low < 0.5:
         raise MeasureError(f"the chop pin moves by {high - low:.3g} V only; is the clock running?")
-    above = chop > (low + high) / 2
-    crossings = np.nonzero(above[1:] != above[:-1])[0]
     middle = (low + high) / 2
+    above = chop > middle
+    crossings = np.nonzero(above[1:] != above[:-1])[0]
     share = (middle - chop[crossings]) / (chop[crossings + 1] - chop[crossings])
     return time[crossings] + share * (time[crossings + 1] - time[crossings]), above[crossings + 1]
 
