@@ -82,10 +82,11 @@ signoff: netlist layout model
 # record Vds - Vdsat of every stacked device at the four headroom cases, outside CI
 HEADROOM_RUN ?= runs/2026-12-25-corners
 HEADROOM_DIR := build/signoff/tolrailbuffer.sim.headroom/spec/headroom
+HEADROOM_CASES := "ss_cold" "ff_hot" "ff_hot vdd=1.14" "ss_cold vdd=1.32"
 
 headroom: netlist layout
 	@mkdir -p $(HEADROOM_RUN)
-	@for case in "ss_cold" "ff_hot" "ff_hot vdd=1.14" "ss_cold vdd=1.32"; do \
+	@for case in $(HEADROOM_CASES); do \
 	  set -- $$case; corner=$$1; at=$${2:+--at $$2}; name=$$corner$${2:+_vdd_$${2#vdd=}}; \
 	  echo "headroom: $$name"; \
 	  signoff sim signoff/tolrailbuffer.toml headroom --schematic --corner $$corner $$at > /dev/null || exit 1; \
@@ -320,7 +321,7 @@ chop-crossings: netlist layout
 
 chop-headroom: netlist layout
 	@mkdir -p $(CHOP_RUN); rm -f $(CHOP_RUN)/headroom.txt
-	@for case in "ss_cold" "ff_hot" "ff_hot vdd=1.14" "ss_cold vdd=1.32"; do \
+	@for case in $(HEADROOM_CASES); do \
 	  set -- $$case; corner=$$1; at=$${2:+--at $$2}; name=$$corner$${2:+_vdd_$${2#vdd=}}; \
 	  temp=$$(case $$corner in ss_cold) echo 0;; ff_hot) echo 70;; esac); \
 	  for bench in headroom chop_headroom; do \
