@@ -443,6 +443,14 @@ Built buffer, power-down and the whole buffer drawn
      - met: bias is 57.62 um by 64 um beside the core, and the macro
        measures 332.66 um by 64 um, 21,290 um2 against 22,000 um2 (goals
        check of signoff/macro.toml, run 2026-12-25-macro)
+   * - P6
+     - Wake figures came from the leaf view; the macro's own extraction wakes
+       past 3.3 us at ss_cold. THD was met without mismatch; some parts
+       exceed -56 dB at slow, cold corners.
+     - medium
+     - Documents state both.
+     - review only
+     - documents mended
 
 Chopped variant
 ---------------

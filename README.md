@@ -4,7 +4,7 @@ tolrailbuffer is a rail-to-rail unity-gain buffer that drives the SAR ADC of a w
 
 The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases two input pairs that fold into one summing stage. The summing stage drives a push-pull output through a Monticelli class-AB pair, and two Miller capacitors with nulling resistors compensate the loop.
 
-The enable pin en (active high, CMOS levels on the buffer's own VDD) takes the buffer into power-down. bias turns en into enb and enp through two inverters, and every clamp in bias and classab takes its gate from one of them, so all release at one threshold. With en low the reference, the start-up branch, both tails, the fold sources and sinks, the class-AB stacks and both output devices are off, the supply current is under 0.3 uA, and out is released so that another driver can hold the ADC input. With en high the buffer is back within 1 mV of its input within 3.3 us (extracted macro, run 2026-12-25-macro-views).
+The enable pin en (active high, CMOS levels on the buffer's own VDD) takes the buffer into power-down. bias turns en into enb and enp through two inverters, and every clamp in bias and classab takes its gate from one of them, so all release at one threshold. With en low the reference, the start-up branch, both tails, the fold sources and sinks, the class-AB stacks and both output devices are off, the supply current is under 0.3 uA, and out is released so that another driver can hold the ADC input. With en high the buffer is back within 1 mV of its input within a few microseconds, inside the wake row's 10 us.
 
 ```
           +----------------------- bias ------------------------+
@@ -48,7 +48,7 @@ The figures below come from `make views` (run 2026-12-25-macro-views). The View 
 | Systematic offset shift, 1.14-1.32 V, 0-70 C | <= 3 mV | E | 0.20 | 0.20 | 0.21 | met |
 | Offset sigma at 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 1.17 | 1.43 | 1.02 | met |
 | Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 mV | E | 1.58 | 1.62 | 1.43 | met |
-| THD, 0.8 Vpp 10 kHz at 1.14 V | <= -56 dB | E | -70.6 | -66.4 | -73.6 | met |
+| THD, 0.8 Vpp 10 kHz at 1.14 V, nominal devices (no mismatch) | <= -56 dB | E | -70.6 | -66.4 | -73.6 | met on nominal devices; with mismatch some parts exceed -56 dB at slow, cold corners at 1.14 V (design review P6) |
 | Quiescent supply current | <= 250 uA at tt | E | 182 | | | met |
 | Tracking error on a 0.1 V to VDD - 0.1 V triangle | <= 10 mV | E | 0.64 | 0.61 | 0.55 | met |
 | 10 mV step overshoot | <= 20 % | E | 3.3 | 1.6 | 5.9 | met |
@@ -56,7 +56,7 @@ The figures below come from `make views` (run 2026-12-25-macro-views). The View 
 | Model UGF error against the transistors | <= 15 % | M against E | 1.8 | 1.7 | 2.6 | met |
 | Supply current with en low | <= 1 uA | E | 0.021 | 0.0018 | 0.29 | met |
 | Current into the released out pin with en low | <= 1000 nA | E | 7.8 | 0.37 | 151 | met |
-| Wake time, eight cases | <= 10 us | E | 1.68 | 3.25 | 1.12 | met |
+| Wake time, eight cases (leaf view: the whole macro's own extraction wakes more slowly, past 3.3 us at ss_cold, design review P6) | <= 10 us | E | 1.68 | 3.25 | 1.12 | met |
 | Drawn macro's offset shift, 0.1 V to VDD - 0.1 V (plan) | <= 1 mV | E, macro alone | 0.15 | | | met |
 | Macro area (plan) | <= 22,000 um2 | layout | 21,290 | | | met |
 | Open-loop DC gain (stretch) | >= 80 dB | E | 80.7 | 79.9 | 77.1 | missed at ss_cold and ff_hot |

@@ -1,6 +1,6 @@
 # tolrailbuffer datasheet
 
-tolrailbuffer is a rail-to-rail unity-gain buffer for the input of a SAR ADC, built on IHP SG13G2 with sg13_lv devices only. It follows an input anywhere from 0.1 V to VDD - 0.1 V on a 1.14 V to 1.32 V supply between 0 C and 70 C, and its systematic offset moves by no more than 0.22 mV over that range, so the ADC behind it sees one constant offset wherever the sensor signal sits. It draws 182 uA at 1.2 V and 27 C and drives 20 kohm in parallel with 10 pF. With en low it draws under 0.3 uA, releases its output and wakes within 3.3 us. It is delivered as one hard macro of 332.66 um by 64 um with a LEF. These figures come from the extracted macro (runs 2026-12-25-macro-views and 2026-12-25-macro). A chopped variant for electrode inputs, with a chop pin, has its own section below.
+tolrailbuffer is a rail-to-rail unity-gain buffer for the input of a SAR ADC, built on IHP SG13G2 with sg13_lv devices only. It follows an input anywhere from 0.1 V to VDD - 0.1 V on a 1.14 V to 1.32 V supply between 0 C and 70 C, and its systematic offset moves by no more than 0.22 mV over that range, so the ADC behind it sees one constant offset wherever the sensor signal sits. It draws 182 uA at 1.2 V and 27 C and drives 20 kohm in parallel with 10 pF. With en low it draws under 0.3 uA and releases its output, and with en high again it is back within 1 mV of its input within a few microseconds, inside the wake row's 10 us. It is delivered as one hard macro of 332.66 um by 64 um with a LEF. These figures come from the extracted view, with the four leaf cells extracted from the drawn macro (run 2026-12-25-macro-views), and the macro's size from run 2026-12-25-macro. A chopped variant for electrode inputs, with a chop pin, has its own section below.
 
 The amplifier is a complementary-input folded cascode with a floating class-AB output stage. A beta-multiplier reference biases an NMOS and a PMOS input pair. Both pairs fold into one summing stage, whose cascode mirror turns their currents into one signal at the output gates. A Monticelli floating current source holds the push-pull output's rest current, and two Miller capacitors with nulling resistors compensate the loop. Where both pairs conduct, in the middle of the range, their transconductances add and the unity-gain frequency is 2.3 to 2.9 times that at the range ends (10.5 MHz against 4.6 and 3.6 MHz at tt, extracted, run 2026-12-25-macro-views).
 
@@ -63,16 +63,16 @@ With en high the buffer starts by itself within 20 us of the supply reaching 90%
 
 ## Power-down
 
-With en low every branch is off and out is released, so a second driver can hold the ADC input while the buffer sleeps. bias turns en into enb and enp through two inverters, and every clamp and header takes its gate from one of them, so all release at the first inverter's threshold, also on a slow en edge. When en rises the reference starts again, helped by its start-up branch, and the buffer is back within 1 mV of its input within a few microseconds. Drive en to a rail. The figures below were taken with en at 0 V or VDD through 1 kohm, and an en held between the rails draws current in the inverters. The power-down figures come from `make views` (run 2026-12-25-macro-views) on the extracted macro. The threshold comes from the bias schematic (runs/2026-12-25-power-down/bias.md).
+With en low every branch is off and out is released, so a second driver can hold the ADC input while the buffer sleeps. bias turns en into enb and enp through two inverters, and every clamp and header takes its gate from one of them, so all release at the first inverter's threshold, also on a slow en edge. When en rises the reference starts again, helped by its start-up branch, and the buffer is back within 1 mV of its input within a few microseconds. Drive en to a rail. The figures below were taken with en at 0 V or VDD through 1 kohm, and an en held between the rails draws current in the inverters. The power-down figures come from `make views` (run 2026-12-25-macro-views) on the extracted view, in which the four leaf cells are extracted and the wires that join them are lumped capacitors to vss. The threshold comes from the bias schematic (runs/2026-12-25-power-down/bias.md).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | Supply current with en low, worst of in and out each at 0.1 V and VDD - 0.1 V | <= 1 | 0.021 | 0.0018 | 0.293 | uA |
 | Current into the released out pin, out held at 0.1 V or VDD - 0.1 V | <= 1000 | 7.8 | 0.37 | 151 | nA |
-| Wake time, en crossing VDD/2 to out within 1 mV of in, the reference within 2% and the start-up branch off | <= 10 | 1.68 | 3.25 | 1.12 | us |
+| Wake time, en crossing VDD/2 to out within 1 mV of in, the reference within 2% and the start-up branch off (leaf view) | <= 10 | 1.68 | 3.25 | 1.12 | us |
 | en threshold (first inverter) | | 0.59 | 0.55 | 0.66 | V |
 
-The wake time is the worst of eight cases: en rising after a 100 us sleep, after a 200 ns sleep, along a 10 us ramp, and after a supply ramp with en held low, each with the input at 0.3 V and at VDD - 0.3 V. With bias drawn and its lines run across the macro, the wake takes 0.4 to 0.7 us longer at tt and ss_cold than it did with the bias schematic and the core's joining loads (1.30 and 2.59 us, run 2026-12-25-power-down). The out pin leaks most at ff_hot with out held at VDD - 0.1 V, where the output NMOS leaks about 105 nA and the NMOS input device on inn draws gate current, as it does with en high (run 2026-12-25-classab-clamps, schematic). With en high the clamps pass under 0.1 nA into gp and gn at ff_hot, and every characteristic below is taken with en tied to vdd.
+The wake figures come from this leaf view. The whole macro's own extraction (tolrailbuffer extracted as one cell, as signoff/macro.toml builds it) wakes more slowly, past 3.3 us at ss_cold, where the output is the last to arrive; the wake bench has not been run on that view in the project's runs (design review P6). The wake time is the worst of eight cases: en rising after a 100 us sleep, after a 200 ns sleep, along a 10 us ramp, and after a supply ramp with en held low, each with the input at 0.3 V and at VDD - 0.3 V. With bias drawn and its lines run across the macro, the wake takes 0.4 to 0.7 us longer at tt and ss_cold than it did with the bias schematic and the core's joining loads (1.30 and 2.59 us, run 2026-12-25-power-down). The out pin leaks most at ff_hot with out held at VDD - 0.1 V, where the output NMOS leaks about 105 nA and the NMOS input device on inn draws gate current, as it does with en high (run 2026-12-25-classab-clamps, schematic). With en high the clamps pass under 0.1 nA into gp and gn at ff_hot, and every characteristic below is taken with en tied to vdd.
 
 ## Corners and views
 
@@ -104,7 +104,7 @@ Figures from `make views` (run 2026-12-25-macro-views), with en tied to vdd, exc
 | | | E | 1.17 | 1.43 | 1.02 | mV |
 | Offset sigma at VDD - 0.2 V, 30 mismatch samples | <= 2.5 | S | 1.98 | 2.03 | 1.79 | mV |
 | | | E | 1.58 | 1.62 | 1.43 | mV |
-| THD, 0.8 Vpp at 10 kHz on VDD/2, VDD = 1.14 V | <= -56 | S | -70.6 | -66.4 | -73.6 | dB |
+| THD, 0.8 Vpp at 10 kHz on VDD/2, VDD = 1.14 V, nominal devices (no mismatch) | <= -56 | S | -70.6 | -66.4 | -73.6 | dB |
 | | | E | -70.6 | -66.4 | -73.6 | dB |
 | | | M | -69.7 | -66.3 | -72.5 | dB |
 | Quiescent supply current (limit at tt only) | <= 250 | S, E | 182 | 125 | 275 | uA |
@@ -124,7 +124,7 @@ Figures from `make views` (run 2026-12-25-macro-views), with en tied to vdd, exc
 | Open-loop DC gain (stretch) | >= 80 | E | 80.7 | 79.9 | 77.1 | dB |
 | Input-referred noise at 1 kHz, from .noise (reported) | | S, E | 193 | 193 | 198 | nV/rtHz |
 
-The power-down rows are in their own section above. On the schematic they read 0.020, 0.0018 and 0.296 uA of supply current with en low, 7.9, 0.44 and 151 nA into the out pin and 1.14, 2.36 and 1.03 us of wake time.
+THD is taken on nominal devices, without mismatch. With the kit's mismatch each part's offset moves as the pairs hand over across the 0.8 Vpp swing, a static nonlinearity of its own, and some parts exceed -56 dB at slow, cold corners at 1.14 V; no mismatch THD run is in the project's runs (design review P6). The power-down rows are in their own section above. On the schematic they read 0.020, 0.0018 and 0.296 uA of supply current with en low, 7.9, 0.44 and 151 nA into the out pin and 1.14, 2.36 and 1.03 us of wake time.
 
 The schematic and extracted views agree within 1.6 deg of phase margin and 0.13 MHz of UGF. The offset sigma differs between the views by the spread of a 30-sample estimate (about 13% for one sigma), not by the drawing: the kit scales each mismatch draw by 1/sqrt(m W L) of the device as instantiated, so an extracted device split into fingers keeps the sigma of the whole device. At 100 samples the views gave 1.29 and 1.79 mV on the schematic and 1.45 and 1.89 mV extracted at tt (run 2026-12-25-sigma, before bias was drawn, with bias from its schematic in both). The model's UGF error row compares the model with the transistors of its own view, so in the S line the model is fitted from the schematic blocks. The model reads the phase margin 7 to 9 deg high, because its first stage has one mirror pole and one fold pole where the transistors have more, so it also shows less overshoot. Its slew rate is 17 to 31% low, and its ramp tracking error is up to 3.6 mV where the transistors give 0.6 mV, because a transient keeps the small-signal values of its starting level. Use the model for the unity-gain frequency, the offset against input, the DC gain and the distortion, where it follows the transistors, and not for the phase margin, overshoot, slew or ramp tracking.
 
